@@ -1,0 +1,22 @@
+* kowhai channel: small-signal response and -3 dB frequency
+.include $ROOT/spice/channel.spice
+
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+vsig src 0 dc {vdd/2} ac 1
+rs src vin 100
+xch vdd 0 ibias vin vout kowhai_channel
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+.control
+save vout
+ac dec 200 1k 100meg
+let gain_db = db(v(vout))
+meas ac gain_low_db find gain_db at=1k
+let level_db = gain_low_db - 3.0103
+meas ac f3db when gain_db=level_db fall=1
+let f3db_mhz = f3db/1e6
+print gain_low_db
+print f3db_mhz
+.endc
+.end

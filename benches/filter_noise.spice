@@ -1,0 +1,31 @@
+* kowhai channel: output noise from 10 kHz to 10 MHz
+.include $ROOT/spice/channel.spice
+
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+vsig src 0 dc {vdd/2} ac 1
+rs src vin 100
+xch vdd 0 ibias vin vout kowhai_channel
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+* KLU gives wrong .noise results, so the sparse solver is forced here.
+.options sparse
+
+.control
+* The summary count of 1 makes ngspice keep each device's integrated noise.
+noise v(vout) vsig dec 50 10k 10meg 1
+setplot noise2
+let noise_uvrms = onoise_total*1e6
+print noise_uvrms
+
+* SHARES
+let network_sq = onoise_total_r.xch.xrc.xr1.rbody^2 + onoise_total_r.xch.xrc.xr1.rhead^2 + onoise_total_r.xch.xrc.xr2.rbody^2 + onoise_total_r.xch.xrc.xr2.rhead^2
+let source_sq = onoise_total_rs^2
+let noise_rc_uvrms = sqrt(network_sq)*1e6
+let noise_rs_uvrms = sqrt(source_sq)*1e6
+let noise_opamp_uvrms = sqrt(onoise_total^2 - network_sq - source_sq)*1e6
+print noise_rc_uvrms
+print noise_rs_uvrms
+print noise_opamp_uvrms
+.endc
+.end

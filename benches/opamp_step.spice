@@ -1,0 +1,68 @@
+kowhai_opamp follower step of 1 V into 3 pF, settling to 1 mV
+.include $ROOT/spice/opamp.spice
+
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+vin in 0 pwl(0 0.35 20n 0.35 21n 1.35 220n 1.35 221n 0.35 420n 0.35)
+rs in inp 100
+xamp vdd 0 ibias inp out out kowhai_opamp
+xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+.options reltol=1e-4
+.save v(out) v(xamp.xcore.cmp) v(xamp.xcore.cmn)
+.save @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
+.save @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8[id] @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8[id]
+
+.control
+tran 0.02n 420n 0 0.05n
+
+* FINAL VALUES
+meas tran final_up avg v(out) from=200n to=219n
+meas tran final_down avg v(out) from=400n to=419n
+
+* LAST EXIT FROM THE 1 MV BAND
+* the input crosses 50 % at 20.5 ns and 220.5 ns
+let error_up = abs(v(out) - final_up)
+let error_down = abs(v(out) - final_down)
+meas tran exit_up when error_up=1m cross=last from=20.5n to=219n
+meas tran exit_down when error_down=1m cross=last from=220.5n to=419n
+let settle_up_ns = (exit_up - 20.5n)*1e9
+let settle_down_ns = (exit_down - 220.5n)*1e9
+let settle_ns = settle_up_ns
+if settle_down_ns > settle_ns
+  let settle_ns = settle_down_ns
+end
+
+* SUMMING BRANCHES
+let branch_a = @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id]
+let branch_b = @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
+let branch_c = @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8[id]
+let branch_d = @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8[id]
+meas tran min_a min branch_a from=15n to=419n
+meas tran min_b min branch_b from=15n to=419n
+meas tran min_c min branch_c from=15n to=419n
+meas tran min_d min branch_d from=15n to=419n
+let branch_min_ua = 1e6*min_a
+if 1e6*min_b < branch_min_ua
+  let branch_min_ua = 1e6*min_b
+end
+if 1e6*min_c < branch_min_ua
+  let branch_min_ua = 1e6*min_c
+end
+if 1e6*min_d < branch_min_ua
+  let branch_min_ua = 1e6*min_d
+end
+
+* MILLER NODE EXCURSIONS
+meas tran cmp_rest find v(xamp.xcore.cmp) at=19n
+meas tran cmn_rest find v(xamp.xcore.cmn) at=19n
+let cmp_shift = abs(v(xamp.xcore.cmp) - cmp_rest)
+let cmn_shift = abs(v(xamp.xcore.cmn) - cmn_rest)
+meas tran cmp_peak max cmp_shift from=19n to=419n
+meas tran cmn_peak max cmn_shift from=19n to=419n
+let cmp_excursion_mv = cmp_peak*1e3
+let cmn_excursion_mv = cmn_peak*1e3
+
+print settle_up_ns settle_down_ns settle_ns branch_min_ua cmp_excursion_mv cmn_excursion_mv
+.endc
+.end

@@ -1,0 +1,99 @@
+kowhai_input zener control loop gain and phase margin
+.include $ROOT/spice/input_stage.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+xbias vdd 0 ibias vbp vbpc vbn vbnc vbtp vbtn kowhai_bias
+
+* INPUT STAGE
+xin vdd 0 inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg kowhai_input
+
+* LOOP BREAK
+* The inductor closes the loop at DC and the capacitor injects at the control gate. The compensation
+* capacitor sits on zd, so it stays inside the loop.
+lbreak zd zg 1g
+cbreak zg inject 1
+vinject inject 0 dc 0 ac 1
+
+* INPUTS
+vcm cm 0 dc {vdd/2}
+rsp cm inp 100
+rsn cm inn 100
+
+* FOLDING NODES
+von1 outn1 0 {vdd-0.3}
+von2 outn2 0 {vdd-0.3}
+vop1 outp1 0 0.3
+vop2 outp2 0 0.3
+
+.control
+set num_threads=1
+save vdd zd zg
+
+* ZENER RANGE
+* Each edge is the outermost common mode at which the loop gain at 1 kHz is still 2 or more.
+op
+let supply = v(vdd)
+let half = supply/2
+let count = floor((supply - 0.4)/10m) + 1
+set half = $&half
+set count = $&count
+setplot new
+set scan = $curplot
+let gain_1k = vector($count)
+let k = 0
+while k < length(gain_1k)
+  let level = 0.2 + 10m*k
+  alter vcm dc = $&level
+  ac lin 1 1k 1k
+  let value = mag(-v(zd)/v(zg))
+  set value = $&value
+  setplot $scan
+  let gain_1k[k] = $value
+  let k = k + 1
+end
+let found = 0
+let k = 0
+while k < length(gain_1k)
+  if gain_1k[k] ge 2
+    if found eq 0
+      let zener_low_v = 0.2 + 10m*k
+      let found = 1
+    end
+    let zener_high_v = 0.2 + 10m*k
+  end
+  let k = k + 1
+end
+set low = $&zener_low_v
+set high = $&zener_high_v
+
+* LOOP GAIN AT THREE COMMON MODES
+let margins = vector(3)
+let crossings = vector(3)
+let k = 0
+foreach level $low $half $high
+  alter vcm dc = $level
+  ac dec 20 1k 10g
+  let gain = -v(zd)/v(zg)
+  let gain_db = db(gain)
+  let phase_deg = 180/pi*cph(gain)
+  meas ac crossing_hz when gain_db=0 fall=1
+  meas ac phase_at_deg find phase_deg at=crossing_hz
+  let margin = 180 + phase_at_deg
+  set margin = $&margin
+  set crossing = $&crossing_hz
+  setplot $scan
+  let margins[k] = $margin
+  let crossings[k] = $crossing
+  let k = k + 1
+end
+let pm_low_deg = margins[0]
+let pm_mid_deg = margins[1]
+let pm_high_deg = margins[2]
+let pm_deg = vecmin(margins)
+let crossover_mhz = vecmax(crossings)/1e6
+let crossover_mid_mhz = crossings[1]/1e6
+print zener_low_v zener_high_v pm_low_deg pm_mid_deg pm_high_deg pm_deg crossover_mid_mhz crossover_mhz
+.endc
+.end
