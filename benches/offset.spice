@@ -5,9 +5,7 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 
 * INPUT
-* sel picks the common mode: 0 low edge, 1 mid-supply, 2 high edge
-.param sel=0
-bcm src 0 v = {sel} < 0.5 ? 0.2 : ({sel} < 1.5 ? v(vdd)/2 : v(vdd)-0.2)
+vcm src 0 dc 0.2
 rs src inp 100
 
 * FOLLOWER
@@ -15,17 +13,26 @@ xamp vdd 0 ibias inp out out kowhai_opamp
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .control
-save v(inp) v(out)
+save vdd inp out
+* Each op makes a new plot, so the results are carried in variables.
 op
-let vos_low_mv = 1000*(v(out)-v(inp))
-alterparam sel=1
-reset
+let vos = 1000*(v(out)-v(inp))
+set vos_low = $&vos
+let mid = v(vdd)/2
+let high = v(vdd)-0.2
+set mid = $&mid
+set high = $&high
+alter vcm dc = $mid
 op
-let vos_mid_mv = 1000*(v(out)-v(inp))
-alterparam sel=2
-reset
+let vos = 1000*(v(out)-v(inp))
+set vos_mid = $&vos
+alter vcm dc = $high
 op
-let vos_high_mv = 1000*(v(out)-v(inp))
+let vos = 1000*(v(out)-v(inp))
+set vos_high = $&vos
+let vos_low_mv = $vos_low
+let vos_mid_mv = $vos_mid
+let vos_high_mv = $vos_high
 print vos_low_mv vos_mid_mv vos_high_mv
 .endc
 .end

@@ -9,10 +9,9 @@ xamp vdd 0 ibias inp inn out kowhai_opamp
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 * LOOP BREAK
-* closed at DC through lb, opened above a few Hz; the test signal enters inn through cb
-lb out inn 1e6
-cb probe inn 1
-vprobe probe 0 dc 0 ac 1
+* Series injection in front of inn. A 1 MH break inductor gave a near-singular ac matrix and
+* a false crossing near 1 MHz between 1.1 and 1.2 V; inn is a gate, so the series source is exact.
+vprobe inn out dc 0 ac 1
 
 .save v(out) v(inn) v(vdd)
 

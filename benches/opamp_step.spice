@@ -9,7 +9,7 @@ xamp vdd 0 ibias inp out out kowhai_opamp
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .options reltol=1e-4
-.save v(out) v(xamp.xcore.cmp) v(xamp.xcore.cmn)
+.save v(out) v(xamp.xcore.outn1) v(xamp.xcore.outp1)
 .save @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
 .save @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8[id] @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8[id]
 
@@ -54,10 +54,10 @@ if 1e6*min_d < branch_min_ua
 end
 
 * MILLER NODE EXCURSIONS
-meas tran cmp_rest find v(xamp.xcore.cmp) at=19n
-meas tran cmn_rest find v(xamp.xcore.cmn) at=19n
-let cmp_shift = abs(v(xamp.xcore.cmp) - cmp_rest)
-let cmn_shift = abs(v(xamp.xcore.cmn) - cmn_rest)
+meas tran cmp_rest find v(xamp.xcore.outn1) at=19n
+meas tran cmn_rest find v(xamp.xcore.outp1) at=19n
+let cmp_shift = abs(v(xamp.xcore.outn1) - cmp_rest)
+let cmn_shift = abs(v(xamp.xcore.outp1) - cmn_rest)
 meas tran cmp_peak max cmp_shift from=19n to=419n
 meas tran cmn_peak max cmn_shift from=19n to=419n
 let cmp_excursion_mv = cmp_peak*1e3

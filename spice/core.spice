@@ -4,6 +4,7 @@
 .include output_stage.spice
 .subckt kowhai_core vdd vss inp inn out vbp vbpc vbn vbnc vbtp vbtn
 xin vdd vss inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zg zg kowhai_input
-xsum vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn cmp cmn kowhai_summing
-xout vdd vss gp gn cmp cmn out kowhai_output
+* the Miller capacitors return to the folding nodes outn1 and outp1
+xsum vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn outn1 outp1 kowhai_summing
+xout vdd vss gp gn outn1 outp1 out kowhai_output
 .ends kowhai_core

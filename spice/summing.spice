@@ -36,10 +36,8 @@ xmpp2 spf spf sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xmnp spf vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER NODES
-* cmp and cmn are the same nets as outn1 and outp1, and the port list carries each twice.
-* A wire resistance ties them, because a subcircuit cannot short two of its ports.
-rw1 outn1 cmp 1
-rw2 outp1 cmn 1
+* cmp and cmn are the folding nodes outn1 and outp1 under their other names. kowhai_core
+* connects each pair of ports to one net, so nothing inside uses cmp or cmn.
 
 * WIRE LOADS
 cw1 gp vss 20f
