@@ -25,9 +25,35 @@ xsn out smp samp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xsp out smpb samp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcs samp 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
+* The 1 mV band is 0.07 % of vout, so the default reltol is too loose.
+.options reltol=1e-4
+
 .control
-save v(out) v(samp)
+save v(out) v(samp) v(xdut.inp)
 tran 0.05n 2.6u 1.5u
+
+* DIP
+meas tran out_rest find v(out) at=1.99u
+meas tran out_low min v(out) from=2u to=2.6u
+meas tran inp_rest find v(xdut.inp) at=1.99u
+meas tran inp_high max v(xdut.inp) from=2u to=2.6u
+meas tran inp_low min v(xdut.inp) from=2u to=2.6u
+let dip_mv = (out_rest - out_low)*1e3
+let inp_kick_mv = (inp_high - inp_rest)*1e3
+if inp_rest - inp_low > inp_high - inp_rest
+  let inp_kick_mv = (inp_rest - inp_low)*1e3
+end
+print dip_mv inp_kick_mv
+
 * SETTLING
+* The sample gate crosses 50 % at 2.0001 us. settle_ns_1 is vout, settle_ns_2 the sampled node.
+* The follower error (vout - inp) and inp alone show whether the op-amp or the network sets the tail.
+let follower = v(out) - v(xdut.inp)
+set wr_singlescale
+set wr_vecnames
+wrdata kick_record.txt v(out) v(samp) v(xdut.inp) follower
+shell python3 $ROOT/scripts/settle.py kick_record.txt --signal "v(out)" --signal "v(samp)" --edge 2.0001e-6 2.6e-6 --band 1e-3 --final 10e-9 --name settle_ns
+shell python3 $ROOT/scripts/settle.py kick_record.txt --signal follower --edge 2.0001e-6 2.6e-6 --band 1e-3 --final 10e-9 --name follower_settle_ns
+shell python3 $ROOT/scripts/settle.py kick_record.txt --signal "v(xdut.inp)" --edge 2.0001e-6 2.6e-6 --band 1e-3 --final 10e-9 --name network_settle_ns
 .endc
 .end
