@@ -6,44 +6,10 @@ import cmath
 import math
 import sys
 
+from records import RecordError, read_record
+
 SAMPLES_PER_PERIOD = 4096
 SMALLEST_TONE = 1e-6  # V, below this a tone is taken as absent
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise RecordError(f"{path}: no data")
-
-    names = lines[0]
-    if len(names) < 2 or names[0] != "time":
-        raise RecordError(f"{path}: header must start with time and name a vector")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: expected {len(names)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise RecordError(f"{path}: time does not increase")
-    return columns
 
 
 def resample(time, values, start, period, periods):

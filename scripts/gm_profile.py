@@ -1,57 +1,11 @@
 #!/usr/bin/env python3
 
 import argparse
-import bisect
-import math
 import sys
 
+from records import RecordError, read_record, value_at
+
 SWEEP_TOLERANCE = 1e-6  # of the sweep span, for end points printed with rounding
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path, sweep):
-    """Read a DC wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise RecordError(f"{path}: no data")
-
-    names = lines[0]
-    if len(names) < 2 or names[0] != sweep:
-        raise RecordError(f"{path}: header must start with {sweep} and name a vector")
-    if len(set(names)) != len(names):
-        raise RecordError(f"{path}: a vector is named twice in the header")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: expected {len(names)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    points = columns[sweep]
-    for number, (earlier, later) in enumerate(zip(points, points[1:]), start=3):
-        if later <= earlier:
-            raise RecordError(f"{path}:{number}: {sweep} does not increase")
-    return columns
-
-
-def value_at(sweep, values, x):
-    right = min(max(bisect.bisect_right(sweep, x), 1), len(sweep) - 1)
-    left = right - 1
-    fraction = (x - sweep[left]) / (sweep[right] - sweep[left])
-    return values[left] + fraction * (values[right] - values[left])
 
 
 def gm_deviation(sweep, gm, mid, low, high):

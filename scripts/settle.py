@@ -5,51 +5,7 @@ import bisect
 import math
 import sys
 
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path):
-    """Read a transient wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise RecordError(f"{path}: no data")
-
-    names = lines[0]
-    if len(names) < 2 or names[0] != "time":
-        raise RecordError(f"{path}: header must start with time and name a vector")
-    if len(set(names)) != len(names):
-        raise RecordError(f"{path}: a vector is named twice in the header")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: expected {len(names)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    for number, (earlier, later) in enumerate(zip(time, time[1:]), start=3):
-        if later <= earlier:
-            raise RecordError(f"{path}:{number}: time does not increase")
-    return columns
-
-
-def value_at(time, values, t):
-    right = min(max(bisect.bisect_right(time, t), 1), len(time) - 1)
-    left = right - 1
-    fraction = (t - time[left]) / (time[right] - time[left])
-    return values[left] + fraction * (values[right] - values[left])
+from records import RecordError, read_record, value_at
 
 
 def window(time, values, start, stop):

@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import random
 import re
 import subprocess
 import sys
@@ -8,29 +7,20 @@ from pathlib import Path
 
 import pytest
 
+import transient
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "chan_tones.py"
 CASES = ROOT / "tests" / "cases"
 
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("chan_tones", SCRIPT)
 chan_tones = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(chan_tones)
 
 
-def write_record(path, names, functions, stop, seed=7):
-    """Uneven time steps of up to 1 ns, as an adaptive transient writes them."""
-    generator = random.Random(seed)
-    rows = []
-    t = 0.0
-    while t < stop:
-        rows.append([t] + [function(t) for function in functions])
-        t += generator.uniform(0.2e-9, 1e-9)
-    rows.append([stop] + [function(stop) for function in functions])
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time"] + names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return path
+def write_record(path, names, functions, stop):
+    return transient.write_record(path, names, functions, stop, seed=7)
 
 
 def sine(amplitude, frequency, phase=0.0, offset=0.0):
