@@ -25,6 +25,7 @@ let ugf_low = 1e6
 let ugf_low_vcm = 0
 let pm_low = 1e6
 let pm_low_vcm = 0
+let missed = 0
 
 * SWEEP
 while vcm < vcm_stop
@@ -33,9 +34,18 @@ while vcm < vcm_stop
   let gain = -v(out)/v(inn)
   let mag = db(gain)
   let phase = 180 + 180/pi*cph(gain)
+* A failed meas keeps the value that it had before, so both start out of range here.
+  let ugf_point = -1
+  let pm_point = -1e6
   meas ac ugf_point when mag=0
   meas ac pm_point find phase when mag=0
   echo "vcm $&vcm ugf_hz $&ugf_point pm $&pm_point"
+  if ugf_point < 0
+    let const.missed = const.missed + 1
+  end
+  if pm_point < -1e5
+    let const.missed = const.missed + 1
+  end
   if ugf_point/1e6 < ugf_low
     let const.ugf_low = ugf_point/1e6
     let const.ugf_low_vcm = vcm
@@ -48,10 +58,15 @@ while vcm < vcm_stop
 end
 
 * WORST POINTS
-let ugf_mhz = ugf_low
-let ugf_vcm_v = ugf_low_vcm
-let pm_deg = pm_low
-let pm_vcm_v = pm_low_vcm
-print ugf_mhz ugf_vcm_v pm_deg pm_vcm_v
+* No figure is printed when a crossing was missed, so the run fails.
+if missed > 0
+  echo "unity-gain crossing not found at $&missed points"
+else
+  let ugf_mhz = ugf_low
+  let ugf_vcm_v = ugf_low_vcm
+  let pm_deg = pm_low
+  let pm_vcm_v = pm_low_vcm
+  print ugf_mhz ugf_vcm_v pm_deg pm_vcm_v
+end
 .endc
 .end

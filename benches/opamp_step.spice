@@ -11,7 +11,7 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 .options reltol=1e-4
 .save v(out) v(xamp.xcore.outn1) v(xamp.xcore.outp1)
 .save @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
-.save @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8[id] @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 tran 0.02n 420n 0 0.05n
@@ -36,22 +36,19 @@ end
 * SUMMING BRANCHES
 let branch_a = @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id]
 let branch_b = @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
-let branch_c = @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8[id]
-let branch_d = @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8[id]
+let branch_c = @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8_lvt[id]
+let branch_d = @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran min_a min branch_a from=15n to=419n
 meas tran min_b min branch_b from=15n to=419n
 meas tran min_c min branch_c from=15n to=419n
 meas tran min_d min branch_d from=15n to=419n
-let branch_min_ua = 1e6*min_a
-if 1e6*min_b < branch_min_ua
-  let branch_min_ua = 1e6*min_b
-end
-if 1e6*min_c < branch_min_ua
-  let branch_min_ua = 1e6*min_c
-end
-if 1e6*min_d < branch_min_ua
-  let branch_min_ua = 1e6*min_d
-end
+* The least current is taken from one pointwise minimum of all four, so that a cascode missing
+* from the netlist leaves branch_min_ua undefined instead of quietly dropping out of the result.
+let branch_ab = (branch_a + branch_b - abs(branch_a - branch_b))/2
+let branch_cd = (branch_c + branch_d - abs(branch_c - branch_d))/2
+let branch_low = (branch_ab + branch_cd - abs(branch_ab - branch_cd))/2
+meas tran branch_min min branch_low from=15n to=419n
+let branch_min_ua = 1e6*branch_min
 
 * MILLER NODE EXCURSIONS
 meas tran cmp_rest find v(xamp.xcore.outn1) at=19n

@@ -2,17 +2,20 @@
 .subckt kowhai_output vdd vss gp gn cmp cmn out
 
 * OUTPUT PAIR
-* about 0.6 mA quiescent at tt (0.26 mA slow), so gm/C of the 3 pF load sits above twice the crossover
-xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmno out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.42 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* about 0.54 mA quiescent at tt (0.34 mA slow, 0.83 mA fast), so gm/C of the 3 pF load sits above
+* twice the crossover
+xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmno out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.42 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * CLASS-AB CONTROL
-xmpc gn sp gp gp sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 ad=19.72 as=19.72 pd=136.58 ps=136.58
-xmnc gp sn gn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Short, because their gate capacitance loads gp and gn. They share the 340 uA output branch,
+* and the stack diodes xmpd2 and xmnd2 are scaled with them to hold the quiescent current.
+xmpc gn sp gp gp sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmnc gp sn gn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * STACK REFERENCE
-xmpa ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb rg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpa ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpb rg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmra ra rg rr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmrb rg rr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrr rr vss vss sky130_fd_pr__res_high_po w=1 l=100
@@ -20,19 +23,20 @@ xcr rg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * START-UP
 xmsu rg sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmss sg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmss sg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsl sg vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * NMOS STACK
-xmpn sn ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnd2 sn sn n1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* xmpn is wide for its Vdsat, which keeps it saturated under the stack at the slow corner
+xmpn sn ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xmnd2 sn sn n1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnd1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=4.872 as=4.872 pd=34.18 ps=34.18
 
 * PMOS STACK
 * sink copies xmnd1; wells on their own sources keep the stack under 1.55 V at the slow corner
 xmns sp n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xmpd1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xmpd2 sp sp p1 p1 sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpd2 sp sp p1 p1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 
 * MILLER CAPACITORS
 * 0.5 pF each

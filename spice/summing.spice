@@ -2,30 +2,49 @@
 .subckt kowhai_summing vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn cmp cmn
 
 * TOP SOURCES
-* 200 uA each, so a side keeps current when a whole 160 uA tail is steered into it
-xmp1 outn2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xmp2 outn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+* 340 uA each. The mirror below carries the top current less the NMOS tail while the whole PMOS
+* tail is steered into the other side, so the top must exceed the sum of both tails to keep the
+* output branch conducting through a full-scale step.
+* Long devices at the density that the 0.25 V of headroom allows, for matching.
+xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=290 as=290 pd=2000.58 ps=2000.58
+xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=290 as=290 pd=2000.58 ps=2000.58
+
+* TOP SOURCE REFERENCE
+* The top sources hang about 30 pF of gate on their line, so they get a 40 uA diode of their own
+* instead of the 10 uA vbp line, which would slow the start-up.
+xmqs vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=117.6 l=2.6 ad=34.1 as=34.1 pd=235.78 ps=235.78
 
 * TOP CASCODES
-* wide and short to hold the folding nodes 0.28 to 0.35 V below vdd
-xmp3 fa vbpc outn2 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58
-xmp4 gp vbpc outn1 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58
+* Kept narrow because their drain capacitance on gp and gn costs phase margin.
+xmp3 fa vbpc outn2 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmp4 gp vbpc outn1 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * FLOATING SOURCE
-* The PMOS carries nearly all of the branch, at low density so that fa stays near gp and
-* xmp3 keeps its Vds at the fast corner. fb is a mirror gate above gn, so xmnf only trickles.
-xmpf fb spf fa fa sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* The PMOS carries nearly all of the branch. fb is a mirror gate above gn, so xmnf only trickles.
+xmpf fb spf fa fa sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmnf fa snf fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BOTTOM CASCODES
-* wide and short to hold the folding nodes 0.25 to 0.30 V above vss
-xmn3 fb vbnc outp2 vss sky130_fd_pr__nfet_01v8 w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8 w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* Biased from the local line below, not from vbnc, which would hold the folding nodes near 0.3 V
+* and leave no room for the mirror degeneration.
+xmn3 fb vbc outp2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xmn4 gn vbc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* CASCODE BIAS
+* The diode runs at the density of the cascodes, so the folding nodes sit at the resistor drop
+* (0.38 to 0.45 V over the corners) and gn keeps 0.2 V over them.
+xmcs vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmcd vbc vbc sc vss sky130_fd_pr__nfet_01v8_lvt w=21.2 l=0.35 ad=6.15 as=6.15 pd=42.98 ps=42.98
+xrc sc vss vss sky130_fd_pr__res_high_po w=1 l=45
 
 * BOTTOM MIRROR
-* L of 0.5 um keeps the mirror pole well above the crossover
-xmn1 outp2 fb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmn2 outp1 fb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 470 ohm degeneration (0.16 V) cuts the mismatch and noise of the mirror by about three,
+* while the small gate area keeps the mirror pole clear of the crossover.
+xmn1 outp2 fb sb1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmn2 outp1 fb sb2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
+xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 
 * FLOATING SOURCE BIAS
 xmps snf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -34,6 +53,12 @@ xmns1 sn1 sn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=1
 xmpp1 sp1 sp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpp2 spf spf sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnp spf vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FLOATING SOURCE GATE HOLD
+* 1 pF each. Without them the slewing of fa and fb kicks the 10 uA gate stacks, which then
+* take about 4 ns to recover and stretch the settling at the slow corner.
+xcpf spf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcnf snf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * MILLER NODES
 * cmp and cmn are the folding nodes outn1 and outp1 under their other names. kowhai_core
@@ -48,4 +73,9 @@ cw5 snf vss 5f
 cw6 sn1 vss 5f
 cw7 spf vss 5f
 cw8 sp1 vss 5f
+cw9 vbq vss 5f
+cw10 sb1 vss 5f
+cw11 sb2 vss 5f
+cw12 vbc vss 5f
+cw13 sc vss 5f
 .ends kowhai_summing
