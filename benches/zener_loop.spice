@@ -10,11 +10,11 @@ xbias vdd 0 ibias vbp vbpc vbn vbnc vbtp vbtn kowhai_bias
 xin vdd 0 inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg kowhai_input
 
 * LOOP BREAK
-* The inductor closes the loop at DC and the capacitor injects at the control gate. The compensation
-* capacitor sits on zd, so it stays inside the loop.
-lbreak zd zg 1g
-cbreak zg inject 1
-vinject inject 0 dc 0 ac 1
+* zd is a high-impedance node and the gate on zg loads it, so a voltage injection alone reads the
+* phase margin 11 to 17 degrees high near crossover. A second run injects current at zd, and the two
+* are combined as in Middlebrook's method. The loop stays closed at DC.
+vinject zg zd dc 0 ac 1
+iinject 0 zd dc 0 ac 0
 
 * INPUTS
 vcm cm 0 dc {vdd/2}
@@ -29,7 +29,7 @@ vop2 outp2 0 0.3
 
 .control
 set num_threads=1
-save vdd zd zg
+save vdd zd zg vinject#branch
 
 * ZENER RANGE
 * Each edge is the outermost common mode at which the loop gain at 1 kHz is still 2 or more.
@@ -74,8 +74,17 @@ let crossings = vector(3)
 let k = 0
 foreach level $low $half $high
   alter vcm dc = $level
+  alter vinject ac = 1
+  alter iinject ac = 0
   ac dec 20 1k 10g
-  let gain = -v(zd)/v(zg)
+  let voltage_gain = -v(zd)/v(zg)
+  set voltage_plot = $curplot
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 20 1k 10g
+  let current_gain = (1 + i(vinject))/(-i(vinject))
+  let tv = {$voltage_plot}.voltage_gain
+  let gain = (tv*current_gain - 1)/(tv + current_gain + 2)
   let gain_db = db(gain)
   let phase_deg = 180/pi*cph(gain)
   meas ac crossing_hz when gain_db=0 fall=1

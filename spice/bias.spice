@@ -5,8 +5,8 @@
 *   vbnc  nfet_01v8 4/0.5 per 10 uA, cascode on a vbn sink, sink at about 0.2 V Vds
 *   vbp   pfet_01v8 10/1 per 10 uA, sources of the summing circuit
 *   vbpc  pfet_01v8 10/0.5 per 10 uA, cascode on a vbp source, source at about 0.2 V Vsd
-*   vbtn  nfet_01v8 2/1 per 10 uA, NMOS input tail (Vdsat about 0.18 V)
-*   vbtp  pfet_01v8 20/1 per 10 uA, PMOS input tail (Vdsat about 0.12 V)
+*   vbtn  nfet_01v8 1.4/0.35 per 10 uA, NMOS input tail (Vdsat about 0.13 V)
+*   vbtp  pfet_01v8 8/0.35 per 10 uA, PMOS input tail (Vdsat about 0.11 V)
 .subckt kowhai_bias vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn
 
 * MASTER
@@ -26,7 +26,7 @@ xmp2t psrc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * PMOS TAIL LINE
 xmn3 vbtp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3 vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3 vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS SINK LINE
 xmp6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -40,7 +40,7 @@ xmn4t nsnk vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3
 
 * NMOS TAIL LINE
 xmp5 vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn5 vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5 vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * WIRE LOADS
 cw1 ibias vss 5f

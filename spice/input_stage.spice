@@ -2,36 +2,40 @@
 .subckt kowhai_input vdd vss inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg
 
 * TAILS
-* The tails differ because the two pairs sit at different inversion levels. Both were set from the gm sweep.
-* 135 uA, sets the PMOS-only gm at the low end
-xmtp ptail vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=1 ad=78.3 as=78.3 pd=540.58 ps=540.58
-* 110 uA, sets the NMOS-only gm at the high end
-xmtn ntail vbtn vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* Each tail was set from the gm sweep, for the gm of its own pair alone at its end of the range.
+* L is short on purpose. The output conductance softens the hand-over between the pairs as a tail
+* leaves saturation, which lowers the switched input capacitance and improves THD at every corner.
+* 116 uA at vdd/2 (145 uA at the reference Vsd), sets the PMOS-only gm at the low end
+xmtp ptail vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.35 ad=33.64 as=33.64 pd=232.58 ps=232.58
+* 113 uA at vdd/2, sets the NMOS-only gm at the high end
+xmtn ntail vbtn vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=0.35 ad=4.12 as=4.12 pd=28.98 ps=28.98
 
 * PAIRS
 * Gate areas are kept small because a pair that turns off switches its gate capacitance onto inp.
-* W/L 10, 20 um2
-xmn1 outn1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmn2 outn2 inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* W/L 60, 29 um2, low density for headroom at 1.7 V
-xmp1 outp1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmp2 outp2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* The PMOS pair takes most of the area, since it alone sets the offset at the low end of the range.
+* W/L stays at 10 and 60 when the areas change, because the inversion level sets the shape of the gm profile.
+* W/L 10, 15.6 um2
+xmn1 outn1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
+xmn2 outn2 inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* W/L 60, 35 um2, low density for headroom at 1.7 V
+xmp1 outp1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
+xmp2 outp2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
 
 * ZENER REPLICAS
-* copies of xmp1 and xmn1
-xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Exact copies of xmp1 and xmn1. Smaller replicas leave the mid-range gm nearly deaf to the reference.
+xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
+xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
 * MIRROR AND REFERENCE
-* The quarter-size mirror regulates the replicas at 15 uA and returns only its 3.75 uA reference into ntail.
-xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 3.75 uA
-xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* The quarter-size mirror regulates the replicas at about 20 uA and returns only its reference into ntail.
+xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=3.125 l=1.25 ad=0.91 as=0.91 pd=6.83 ps=6.83
+* 3.76 uA, sets the mid-range gm
+xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.76 l=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
 
 * CONTROL
-* about 50 uA shunt at mid-rail
+* about 48 uA shunt at mid-rail
 xmc ntail zg ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.13 pF, about half of zd, crossover near 20 MHz
+* 0.13 pF, about half of zd, crossover near 16 MHz
 xcz zd vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * CLAMP
