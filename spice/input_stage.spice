@@ -22,15 +22,17 @@ xmp1 outp1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=1
 xmp2 outp2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
 
 * ZENER REPLICAS
-* Exact copies of xmp1 and xmn1. Smaller replicas leave the mid-range gm nearly deaf to the reference.
-xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
-xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* Twice xmp1 and xmn1, so the zener takes over at a lower NMOS pair current when the pair turns on.
+* That removed a 10 % loop-gain peak at each edge of the zener range, which set THD at the slow corner.
+* Smaller replicas leave the mid-range gm nearly deaf to the reference.
+xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=92 l=0.77 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * MIRROR AND REFERENCE
-* The quarter-size mirror regulates the replicas at about 20 uA and returns only its reference into ntail.
-xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=3.125 l=1.25 ad=0.91 as=0.91 pd=6.83 ps=6.83
-* 3.76 uA, sets the mid-range gm
-xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.76 l=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+* The quarter-size mirror regulates the replicas at about 34 uA and returns only its reference into ntail.
+xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=1.25 ad=1.81 as=1.81 pd=13.08 ps=13.08
+* 8.6 uA sets the mid-range gm, trimmed for THD at 1.7 V over the three corners
+xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * CONTROL
 * about 48 uA shunt at mid-rail
