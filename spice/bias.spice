@@ -1,13 +1,14 @@
 * kowhai_bias: 10 uA reference into six gate-bias lines
-*
-* Reference devices that the lines bias (scale W for other currents, keep L):
+.subckt kowhai_bias vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn
+
+* LINE DENSITIES
+* A device on a line copies the line's own device below; scale W for its current and keep L.
 *   vbn   nfet_01v8 4/1 per 10 uA, sinks of the summing circuit
-*   vbnc  nfet_01v8 4/0.5 per 10 uA, cascode on a vbn sink, sink at about 0.2 V Vds
+*   vbnc  nfet_01v8_lvt 21.2/0.35 per 30 uA over 15 kohm, bottom cascodes of the summing circuit
 *   vbp   pfet_01v8 10/1 per 10 uA, sources of the summing circuit
 *   vbpc  pfet_01v8 10/0.5 per 10 uA, cascode on a vbp source, source at about 0.2 V Vsd
 *   vbtn  nfet_01v8 1.4/0.35 per 10 uA, NMOS input tail (Vdsat about 0.13 V)
 *   vbtp  pfet_01v8 8/0.35 per 10 uA, PMOS input tail (Vdsat about 0.11 V)
-.subckt kowhai_bias vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn
 
 * MASTER
 * 2.5 uA/sq, Vgs 0.72 V at tt; the bench current lands here
@@ -33,10 +34,12 @@ xmp6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS CASCODE LINE
-* Same replica scheme as vbpc, sink at about 0.2 V Vds
-xmp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn4 vbnc vbnc nsnk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4t nsnk vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sets the sink Vds
+* 30 uA into an lvt diode at the density of the summing circuit's bottom cascodes, over 15 kohm.
+* The folding nodes then sit at the resistor drop (0.38 to 0.45 V over the corners), which leaves
+* room for the degeneration under the bottom mirror and still 0.2 V under gn.
+xmp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmn4 vbnc vbnc nsnk vss sky130_fd_pr__nfet_01v8_lvt w=21.2 l=0.35 ad=6.15 as=6.15 pd=42.98 ps=42.98
+xrn4 nsnk vss vss sky130_fd_pr__res_high_po w=1 l=45
 
 * NMOS TAIL LINE
 xmp5 vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

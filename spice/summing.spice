@@ -26,17 +26,8 @@ xmpf fb spf fa fa sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240
 xmnf fa snf fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BOTTOM CASCODES
-* Biased from the local line below, not from vbnc, which would hold the folding nodes near 0.3 V
-* and leave no room for the mirror degeneration.
-xmn3 fb vbc outp2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xmn4 gn vbc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
-
-* CASCODE BIAS
-* The diode runs at the density of the cascodes, so the folding nodes sit at the resistor drop
-* (0.38 to 0.45 V over the corners) and gn keeps 0.2 V over them.
-xmcs vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmcd vbc vbc sc vss sky130_fd_pr__nfet_01v8_lvt w=21.2 l=0.35 ad=6.15 as=6.15 pd=42.98 ps=42.98
-xrc sc vss vss sky130_fd_pr__res_high_po w=1 l=45
+xmn3 fb vbnc outp2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * BOTTOM MIRROR
 * 470 ohm degeneration (0.16 V) cuts the mismatch and noise of the mirror by about three,
@@ -76,6 +67,4 @@ cw8 sp1 vss 5f
 cw9 vbq vss 5f
 cw10 sb1 vss 5f
 cw11 sb2 vss 5f
-cw12 vbc vss 5f
-cw13 sc vss 5f
 .ends kowhai_summing
