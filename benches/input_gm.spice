@@ -32,8 +32,10 @@ save vdd xin.ntail xin.ptail @m.xin.xmtn.msky130_fd_pr__nfet_01v8[vdsat] @m.xin.
 op
 let supply = v(vdd)
 let half = supply/2
-let top = supply - 0.2 + 1m
+let high = supply - 0.2
+let top = high + 1m
 set half = $&half
+set high = $&high
 set top = $&top
 let tailn_margin_v = v(xin.ntail) - @m.xin.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 let tailp_margin_v = supply - v(xin.ptail) - abs(@m.xin.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
@@ -53,10 +55,10 @@ alter vdn dc = 0.5m
 dc vcm 0.2 $top 0.025
 let idiff = -i(von1) + i(von2) - i(vop1) + i(vop2)
 let gm = ({$first}.idiff - idiff)/2m
-meas dc gm_mid find gm at=$half
-let gm_mid_ms = gm_mid*1e3
-let gm_dev_pct = vecmax(abs(gm/gm_mid - 1))*100
-print gm_mid_ms gm_dev_pct
+set wr_singlescale
+set wr_vecnames
+wrdata gm_record.txt gm
+shell python3 $ROOT/scripts/gm_profile.py gm_record.txt --gm gm --mid $half --low 0.2 --high $high
 
 * INPUT CAPACITANCE
 * Common-mode ac on both inputs, so inn follows inp as in a follower.

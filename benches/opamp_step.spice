@@ -16,22 +16,13 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 .control
 tran 0.02n 420n 0 0.05n
 
-* FINAL VALUES
-meas tran final_up avg v(out) from=200n to=219n
-meas tran final_down avg v(out) from=400n to=419n
-
-* LAST EXIT FROM THE 1 MV BAND
-* the input crosses 50 % at 20.5 ns and 220.5 ns
-let error_up = abs(v(out) - final_up)
-let error_down = abs(v(out) - final_down)
-meas tran exit_up when error_up=1m cross=last from=20.5n to=219n
-meas tran exit_down when error_down=1m cross=last from=220.5n to=419n
-let settle_up_ns = (exit_up - 20.5n)*1e9
-let settle_down_ns = (exit_down - 220.5n)*1e9
-let settle_ns = settle_up_ns
-if settle_down_ns > settle_ns
-  let settle_ns = settle_down_ns
-end
+* SETTLING
+* The input crosses 50 % at 20.5 ns and 220.5 ns. Each edge is judged against the mean of its
+* last 19 ns, by the last exit from the 1 mV band.
+set wr_singlescale
+set wr_vecnames
+wrdata step_record.txt v(out)
+shell python3 $ROOT/scripts/settle.py step_record.txt --signal "v(out)" --edge 20.5e-9 219e-9 --edge 220.5e-9 419e-9 --band 1e-3 --final 19e-9 --name settle_ns
 
 * SUMMING BRANCHES
 let branch_a = @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id]
@@ -60,6 +51,6 @@ meas tran cmn_peak max cmn_shift from=19n to=419n
 let cmp_excursion_mv = cmp_peak*1e3
 let cmn_excursion_mv = cmn_peak*1e3
 
-print settle_up_ns settle_down_ns settle_ns branch_min_ua cmp_excursion_mv cmn_excursion_mv
+print branch_min_ua cmp_excursion_mv cmn_excursion_mv
 .endc
 .end
