@@ -26,7 +26,7 @@ corners:
 # TESTS
 $(VENV)/ok:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir pytest numpy
+	$(VENV)/bin/pip install --quiet --no-cache-dir pytest
 	touch $@
 
 unit: $(VENV)/ok

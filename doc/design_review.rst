@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Every finding below was fixed in the plan before the first circuit, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1). The last two columns name the run that covers each finding and what that run shows on the first-cut schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
+
+Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 16 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+     - What the run shows today
+   * - 1
+     - Switched input capacitance sets THD. At 1.7 V the tone on inp crosses both pair edges, and a pair that turns off shows its depletion capacitance to a pinned node. The first plan's large PMOS pair behind a high-impedance network gave -26 to -33 dBc.
+     - blocking
+     - Network at low impedance (C2 8 pF, C1 16 pF, R1 = R2 about 2.9 kohm). Small pairs (NMOS 12.5/1.25, PMOS 46/0.77), PMOS well on its common source, and short tails whose output conductance softens the hand-over.
+     - input_gm (cin_pp_ff), filter_thd at slow and at fast, both at 1.7 V
+     - Switched capacitance 65, 58 and 72 fF peak to peak (tt, slow, fast), under the 80 fF budget. With an ideal follower and the op-amp's inputs loading inp, the first circuit gave -67 dBc at slow, so the capacitance is no longer what sets THD.
+   * - 2
+     - The gm profile moves the loop gain across the swing, and the follower error alone reaches -51 to -55 dBc.
+     - serious
+     - In the first circuit this set THD, at -52.9 dBc at slow. The loop gain at 1 MHz rose by up to 10 % at the edges of the zener's range, because the NMOS pair turned on before the zener took over. The zener replicas are now twice the pair devices and the reference is 8.6 uA, which holds the loop gain at 1 MHz within about 4 % of its mean over the swing.
+     - filter_thd at every corner (1.7 V), input_gm
+     - THD -59.9, -59.0 and -61.1 dBc (tt, slow, fast).
+   * - 3
+     - Equal tails at 8 Iref put gm 30 to 60 % high at the NMOS-only end.
+     - blocking
+     - Separate tails, 113 uA NMOS and 116 uA PMOS at vdd/2, set from the input_gm sweep.
+     - input_gm at every corner
+     - gm deviation 8.2, 10.7 and 7.6 % against the 20 % row. The 10 % stretch row is missed at slow and stays listed.
+   * - 4
+     - The zener control loop oscillates, and a railed control gate takes about 40 ns to re-enter.
+     - blocking
+     - 0.13 pF MIM on the control node, a clamp that holds it one Vsg above the replica gate while the zener is off, and the loop-break ports zd and zg.
+     - zener_loop at every corner (row zener_pm), opamp_step, channel_tran from zero supply
+     - Phase margin 90.9, 91.0 and 90.9 degrees at the worst of vdd/2 and the range edges, crossover 22 to 24 MHz. The zener regulates from 0.60 to 1.06 V at slow and from 0.50 to 1.56 V at fast.
+   * - 5
+     - Shared bias lines force the tails and the summing sources to one Vdsat, and at ss, 0 C the overlap of the pairs has about 10 mV to spare at mid-rail.
+     - serious
+     - Tail lines vbtp and vbtn of their own, with Vdsat of about 0.11 V (PMOS) and 0.13 V (NMOS), and the PMOS well on its common source.
+     - input_gm: tail margins and pair currents at vdd/2
+     - Vds - Vdsat of 0.085 V (NMOS tail) and 0.092 V (PMOS tail) at slow, 0.16 and 0.25 V at tt. At slow both pairs conduct at mid-rail (40.7 uA NMOS, 38.7 uA PMOS).
+   * - 6
+     - A folding source smaller than the tail that can be steered into it leaves a branch without current while slewing, and the Miller nodes kick the output.
+     - serious
+     - The first circuit still starved a branch (1.0 uA at tt). The top sources now carry 340 uA each against tails of about 115 uA.
+     - opamp_step (branch_min_ua, cmp and cmn excursions)
+     - Least branch current 111, 96 and 160 uA. Miller node excursions under 100 mV. Settling 13.5, 19.0 and 10.1 ns.
+   * - 7
+     - The model took C from kowhai_rc alone, missing the op-amp input capacitance and Rs, which put its f3dB 14 to 27 % high.
+     - serious
+     - Not built yet. The input capacitance and Rs are parameters of the model when it is written.
+     - model_check
+     - Not run. Listed in signoff/pending.
+   * - 8
+     - At the gm peak near vdd - 0.35 V the UGF rises to about 110 MHz against a second pole near 160 MHz.
+     - serious
+     - opamp_loop sweeps the common mode in 50 mV steps and reports the worst point. The output pair carries 0.54 mA quiescent at tt.
+     - opamp_loop at every corner
+     - Worst phase margin 64.6, 62.1 and 64.9 degrees, least UGF 78.0, 72.9 and 77.8 MHz.
+   * - 9
+     - The noise budget took kT/C2 alone and a flat op-amp noise gain.
+     - minor (stretch)
+     - Still open. The 340 uA folding sources and the bottom mirror dominate, referred to the input through a gm of 0.5 to 0.6 mS.
+     - filter_noise (network, source and op-amp shares)
+     - 161.5, 143.0 and 194.7 uVrms against the 120 uVrms stretch row, of which the network gives 26 to 31 uVrms. Listed in signoff/pending.
+   * - 10
+     - The PMOS pair size in the plan contradicted its text.
+     - minor
+     - One set of sizes: NMOS W/L 10 (15.6 um2), PMOS W/L 60 (35 um2).
+     - offset, input_gm
+     - Offset sigma 3.56, 3.23 and 3.44 mV at 0.2 V, mid-supply and vdd - 0.2 V (30 samples at tt); 3.22, 2.82 and 2.85 mV with 300 samples.
+   * - 11
+     - The CI time was about 60 CPU minutes, not 25.
+     - minor
+     - Benches kept short; the fault reruns only the phase-margin row.
+     - The time of .ci/run
+     - The whole ``signoff run`` takes about 30 s on 8 cores, the fault included.
+   * - S1
+     - The SAR's sampling kick enters the filter through C1, but settling was tested only on the bare follower. A 1 V dip on vout was estimated to leave about 20 mV on inp at 50 ns.
+     - serious
+     - sar_kick: the channel holds vout at 1.35 V and a transistor switch connects a 3 pF MIM precharged to 0.35 V. Project row sar_kick, at most 50 ns to 1 mV on vout and on the sampled node. The estimate did not hold, because mid follows vout through C1 and only a small charge reaches inp through R2.
+     - sar_kick at every corner
+     - Settled in 10.3, 12.1 and 10.4 ns. vout dips by 315, 248 and 384 mV and inp moves by 5.1, 3.7 and 8.8 mV.
+
+The run that showed findings 2 and 6 on the first circuit, and the private runs behind them, are described in doc/failures.md.

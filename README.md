@@ -1,0 +1,100 @@
+# kowhai-drive
+
+kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of a low-power sub-GHz IoT receiver, on SKY130. It is a unity-gain Sallen-Key low-pass (second-order Butterworth, about 4.8 MHz) around a rail-to-rail op-amp. The op-amp output drives the 3 pF sampling capacitor of the SAR ADC directly and settles a 1 V step on it to 0.1 % within 50 ns.
+
+The op-amp has complementary lvt input pairs whose total transconductance is held constant by an electronic zener. Two diode-connected replicas of the input devices and a control transistor fix the sum of the NMOS and PMOS gate-source voltages, so the loop gain and the compensation hold across the input range. A folded-cascode summing circuit with a floating current source drives a class-AB common-source output with cascoded Miller compensation.
+
+```
+                          +-------------------- C1 --------------------+
+                          |                                            |
+ vin --[Rs]-- in --[R1]-- mid --[R2]-- inp --+--> inp  kowhai_core       |
+                                             |       input pairs, zener  |
+                                            C2       summing     out ----+--> vout --> SAR 3 pF
+                                             |       class-AB output     |
+                                            vss  +--> inn                |
+                                                 +-----------------------+
+ ibias 10 uA --> kowhai_bias --> vbp vbpc vbn vbnc vbtp vbtn --> kowhai_core
+```
+
+## Blocks
+
+Every block is a hand-written SPICE subcircuit under spice/, on nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L of 0.35 um or more), res_high_po and cap_mim_m3_1.
+
+| Cell | File | Ports |
+|---|---|---|
+| kowhai_bias | spice/bias.spice | vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn |
+| kowhai_input | spice/input_stage.spice | vdd vss inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg |
+| kowhai_summing | spice/summing.spice | vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn cmp cmn |
+| kowhai_output | spice/output_stage.spice | vdd vss gp gn cmp cmn out |
+| kowhai_core | spice/core.spice | vdd vss inp inn out vbp vbpc vbn vbnc vbtp vbtn |
+| kowhai_rc | spice/rc_network.spice | in inp out vss |
+| kowhai_opamp | spice/opamp.spice | vdd vss ibias inp inn out |
+| kowhai_channel | spice/channel.spice | vdd vss ibias vin vout |
+
+The channel has no logic and no enable. It takes 10 uA into ibias and runs from 1.7 to 1.9 V and from 0 to 85 C.
+
+## Results
+
+The figures below come from `signoff run signoff/kowhai.toml` on this revision (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every figure is from the schematic with estimated wire loads, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| f3db | 3.75 to 6.25 | 4.800 | 3.862 | 6.059 | MHz |
+| thd (1.7 V) | at most -55 | -59.9 | -59.0 | -61.1 | dBc |
+| ugf | at least 50 | 78.0 | 72.9 | 77.8 | MHz |
+| phase_margin | at least 55 | 64.6 | 62.1 | 64.9 | deg |
+| settling | at most 50 | 13.5 | 19.0 | 10.1 | ns |
+| zener_pm | at least 45 | 90.9 | 91.0 | 90.9 | deg |
+| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % |
+| offset_low, sigma of 30 samples | at most 4 | 3.56 | | | mV |
+| offset_mid, sigma of 30 samples | at most 4 | 3.23 | | | mV |
+| offset_high, sigma of 30 samples | at most 4 | 3.44 | | | mV |
+| power | at most 3.6 | 2.97 | | | mW |
+| function_pass | -0.5 to 0.5 | 0.020 | 0.016 | 0.016 | dB |
+| function_reject | at least 15 | 25.7 | 29.2 | 21.9 | dB |
+| startup | at most 5 | 0.28 | 0.41 | 0.20 | us |
+| sar_kick (project row) | at most 50 | 10.3 | 12.1 | 10.4 | ns |
+| noise (stretch) | at most 120 | 161.5 | 143.0 | 194.7 | uVrms |
+| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % |
+
+The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.48, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
+
+Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run` ends SIGNOFF OPEN.
+
+## Testbenches
+
+Each bench is a plain ngspice deck under benches/ and prints its figures as `name = number`. A bench drives the channel or op-amp input through Rs = 100 ohm, takes {vdd} for the supply, feeds 10 uA into ibias, and loads vout with a 3 pF cap_mim_m3_1 that follows the capacitor corner. channel_tran ramps the supply and the bias current together from zero over 1 us. The other benches start from the operating point, which ngspice reaches by stepping the supply and the bias current up together.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| filter_ac | channel .ac from 1 kHz to 100 MHz | f3db_mhz |
+| filter_thd | channel, 1 MHz 1.2 Vpp tone at vdd/2, harmonics 2 to 10 over four periods after 3 us | thd_dbc |
+| filter_noise | channel .noise from 10 kHz to 10 MHz, with the shares of the network, the source and the op-amp | noise_uvrms |
+| opamp_loop | follower loop into 3 pF, opened by a series source at inn, Vcm from 0.35 V to vdd - 0.35 V in 50 mV steps; worst point | ugf_mhz, pm_deg |
+| opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; least summing-branch current and Miller node excursions | settle_ns |
+| input_gm | bias and input stage, folding nodes held; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
+| zener_loop | bias and input stage, zener loop opened between zd and zg by voltage and current injection; vdd/2 and both edges of the zener's range | pm_deg |
+| offset | follower at Vcm 0.2 V, vdd/2 and vdd - 0.2 V, one mismatch sample a run | vos_low_mv, vos_mid_mv, vos_high_mv |
+| power | channel idle at vdd/2, supply current averaged over 1 us | power_mw |
+| channel_tran | supply ramp, then 1 MHz and 20 MHz tones of 0.3 Vpp each at vdd/2 | pass_db, reject_db, startup_us |
+| sar_kick | channel at 1.35 V switched onto a 3 pF capacitor precharged to 0.35 V through transmission gates; vout and the sampled node against a 1 mV band | settle_ns |
+
+THD and tone gains, settling times and the gm deviation are taken by scripts/chan_tones.py, scripts/settle.py and scripts/gm_profile.py from records that the decks write. These scripts use the Python standard library only and are tested in tests/.
+
+## Use
+
+The project needs:
+
+- `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at every corner and holds each figure to the specification. Only a run that ends SIGNOFF PASS is signed off.
+- ngspice 45 and the SKY130 PDK (sky130A under $PDK_ROOT).
+- Python 3 with venv. `make test` installs pytest into build/venv from PyPI.
+
+| Command | What it does |
+|---|---|
+| `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
+| `make corners` | every bench at every corner, one at a time |
+| `make test` | the open items, `signoff run` on every configuration in signoff/, and the unit tests |
+
+The test command of the project is `make test`, which .ci/run calls on a clean clone.
+
+Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted fault under tests/faults/ moves the Miller capacitors to the summing outputs, and `signoff run` expects spec:phase_margin to fail with it.

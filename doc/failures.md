@@ -1,0 +1,75 @@
+# Design failures
+
+Each entry is a failure seen in simulation while the first-cut channel was built, with its cause and the fix. All figures are from the schematic, made by `signoff sim signoff/kowhai.toml BENCH --corner CORNER` unless another command is given.
+
+## Loop gain with a false crossing near 1 MHz
+
+opamp_loop at tt printed a UGF of 0.95 MHz and a phase margin of 0 degrees at Vcm 1.1 to 1.2 V, while the points around them gave 90 MHz and 64 degrees. The operating points at those common modes were sound. The loop was broken by a 1 MH inductor from out to inn with a 1 F capacitor injecting the test signal, and these values made the ac matrix nearly singular, so the gain jumped between frequency points. The loop is now broken by a series ac source between out and inn. inn is a gate, so the injection is exact, and the sweep is smooth at every common mode.
+
+## Offset figures lost between operating points
+
+The first offset bench changed the common mode with alterparam and reset and printed nothing, because each op writes a new plot and the earlier results were no longer in the current one. The bench now moves the common-mode source with alter and carries each result in a variable. A reset is also avoided so that every common mode of one run sees the same mismatch sample.
+
+## Wire resistors between tied ports
+
+The first summing circuit joined cmp to outn1 and cmn to outp1 with 1 ohm resistors, because a subcircuit cannot join two of its own ports. These were ideal resistors inside the IP. kowhai_core now connects each pair of ports to one net, and the summing circuit has nothing on cmp or cmn.
+
+## Summing branch starved during the step
+
+opamp_step printed a least summing-branch current of about 1 uA at tt and 0.8 uA at slow. The bottom mirror carries the top source current less the NMOS tail, and on the falling step the whole PMOS tail is steered into the output side at once, so that branch ran out of current (181 uA less 114 uA of mirror against a PMOS tail of 110 to 135 uA). The top sources now carry 340 uA each against tails of 116 to 125 uA, and the least branch current during the step is 61 to 160 uA over the corners.
+
+## Phase margin lost when the summing current was doubled
+
+Scaling every device of the summing circuit and the class-AB control with the doubled current put the phase margin at 46, 47 and 39 degrees (tt, slow, fast). The class-AB devices took twice the current from the same stack reference, so the output quiescent current fell from 410 to 230 uA, and the wider cascodes loaded gp and gn. The stack diodes were narrowed instead, the top cascodes were kept narrow (120 um) and the class-AB devices were shortened to 0.35 um.
+
+## Degenerated mirror in triode
+
+With 470 ohm res_high_po degeneration under the bottom mirror, regular-Vt cascodes on vbnc left the mirror at 0.08 to 0.13 V of Vds. The bottom cascodes are now nfet_01v8_lvt on a local gate line (vbc) that lifts the folding nodes to 0.38 to 0.45 V.
+
+## Slow settling from the floating source bias
+
+With the degenerated mirror, settling at slow grew from 9 to 17.4 ns. The folding nodes fa and fb kicked the floating source's gate spf through the large PMOS, and its 10 uA bias stack took about 4 ns to recover. Each floating-source gate now holds a 1 pF MIM, and the PMOS was cut to 120 um.
+
+## Cascode bias line too slow or too weak
+
+A 1 pF hold capacitor on vbc cut the least branch current at slow from 61 to 41 uA. A 10 uA line through 45 kohm without the capacitor slowed the falling step at tt and fast to 10.4 and 13.5 ns. The line now runs 30 uA through 15 kohm and has no capacitor.
+
+## Device wider than the model bins
+
+A pfet_01v8 of W = 1100 um failed with "could not find a valid modelname", because the kit's bins stop at W = 1010 um. The top sources are 1000 um wide.
+
+## Class-AB stack source near triode
+
+After the NMOS stack diode was narrowed, its PMOS current source came within 14 mV of triode at slow. It was widened to 38/1 with its mirror partners, which leaves 106 mV of margin.
+
+## Bench measures that could pass on missing data
+
+opamp_step read the bottom cascodes by their old model name. Under signoff the missing vector failed the run, but a plain ngspice run printed a least current taken from the top cascodes alone, because the chain of comparisons skipped the missing values. The bench now takes one pointwise minimum of all four drain currents, so a missing device leaves no figure. opamp_loop could likewise keep a failed crossing from the previous common mode. Each point now starts out of range, and any point without a crossing leaves no figure.
+
+## THD at 1.7 V missed at the slow corner
+
+The first circuit gave -56.0 dBc at tt and -52.9 dBc at slow against -55 dBc. A private copy of filter_thd at slow recorded inp and vout. With the op-amp replaced by an ideal follower and a second op-amp still loading inp, the channel gave about -67 dBc, so the switched input capacitance was within its budget. The op-amp alone as a follower gave the same error harmonics with 3 pF and with 10 pF of load, so the output stage was not the cause. The loop gain at 1 MHz, swept against the common mode, rose by 8 to 10 % near each edge of the zener's range. The NMOS pair turned on while the PMOS pair still carried its whole tail, and the zener took over only once the pair product reached the replica current. The follower error carries that profile, and the network's feedback through C1 raises it by about 6 dB at vout.
+
+The attempts, each at 1.7 V on the schematic (tt, slow, fast):
+
+1. Pairs resized for offset (NMOS 12/1.2, PMOS 53/0.66, control device 6/0.5): -54.9 dBc at tt and -51.8 dBc at slow. A higher pair W/L moved the inversion level and put a 13 to 16 % gm bump at the fast corner.
+2. Short tails (L of 0.35 um) with the pairs at W/L 10 and 60: -55.7, -53.1 and -58.3 dBc. The output conductance of the tails softens the hand-over between the pairs.
+3. NMOS tail raised from 116 to 135 uA on an intermediate input stage: -54.8, -52.8 and -56.4 dBc. The NMOS-only end rose to the level of the middle, but the peaks at the zener edges stayed.
+4. Zener replicas and mirror doubled with the same reference: the mid-range loop gain fell by 20 %, and THD fell to -47.4, -45.1 and -54.6 dBc.
+5. Replicas doubled and the reference raised. On the intermediate input stage of attempt 3, 8.5 uA gave -58.1, -57.6 and -57.7 dBc. The reference was then set at 8.6 uA on the final input stage, after trying 7.4, 8.0, 9.0, 9.4 and 10 uA: -59.9, -59.0 and -61.1 dBc, which meets the row at every corner. The stretch gm row is then missed at slow (10.7 % against 10 %), because the mid-range gm sits below the ends there.
+
+## Offset over the limit at the low common mode
+
+The first circuit gave 5.3, 4.5 and 3.8 mV of offset sigma (30 samples at tt) against 4 mV. The summing circuit gave most of it. A sensitivity run that put 1 mV in series with each gate in turn found 5.1, 4.3 and 3.6 mV from the summing circuit alone, and 6.2 mV at the input for each mV of bottom mirror mismatch. The top sources became 1000/2.6, the bottom mirror got 470 ohm of degeneration, and the PMOS pair grew to 35 um2. The figures are now 3.56, 3.23 and 3.44 mV on the 30 fixed seeds and 3.22, 2.82 and 2.85 mV on 300 samples. The 30-sample figure moves by about 0.5 mV whenever a device is added, because the draws are reshuffled.
+
+## Tail headroom at the slow corner
+
+Tails of L = 1 um at a low Vdsat left 0.040 V of margin on the NMOS tail at slow. A lower Vdsat at the same length made the hand-over between the pairs abrupt, raised the switched input capacitance to 81 fF at fast and cost 0.4 dB of THD. The tails are now 0.35 um long on their own lines, with 0.085 V (NMOS) and 0.092 V (PMOS) of margin at slow.
+
+## Zener loop phase margin read high
+
+The 1 GH break inductor of the first zener_loop bench was replaced by a series voltage source between zd and zg. That alone read the phase margin 11 to 17 degrees high, because zd is a high-impedance node and the gate on zg loads it. The bench now also injects a current at zd and combines the two runs as in Middlebrook's method. It then agrees with the inductor bench within 0.2 degrees.
+
+## gm profile test deck short of its own answer
+
+The end-to-end test of gm_profile.py drives a B-source whose gm is quadratic in the common mode. At the default reltol the simulated gm came out 0.02 % low. The test deck now sets reltol to 1e-7. The input_gm bench moves by less than 1e-5 % at a tighter reltol, so it keeps the default.
