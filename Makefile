@@ -5,7 +5,7 @@ BENCHES := $(CHANNEL) filter_noise opamp_loop opamp_step input_gm zener_loop off
 PYTHON  ?= python3
 VENV    := build/venv
 
-.PHONY: all channel corners test unit signoff pending clean
+.PHONY: all channel corners crossings test unit signoff pending clean
 
 all: channel
 
@@ -22,6 +22,19 @@ corners:
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+
+# CROSSINGS OF THE RANGES
+# Fast transistors at the lowest supply, and slow transistors and high passives when hot.
+# Every bench runs, and the target fails at the end if any row was missed.
+crossings:
+	@status=0; \
+	for cross in "fast vdd=1.7" "slow temp=85"; do \
+		set -- $$cross; \
+		for bench in $(BENCHES); do \
+			signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 # TESTS
 $(VENV)/ok:

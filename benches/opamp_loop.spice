@@ -16,57 +16,35 @@ vprobe inn out dc 0 ac 1
 .save v(out) v(inn) v(vdd)
 
 .control
+set num_threads=1
+shell rm -f loop_*.txt
 op
 let supply = v(vdd)
 setplot const
 let vcm = 0.35
 let vcm_stop = op1.supply - 0.35 + 1e-3
-let ugf_low = 1e6
-let ugf_low_vcm = 0
-let pm_low = 1e6
-let pm_low_vcm = 0
-let missed = 0
+let k = 0
+set points = ( )
+set wr_singlescale
+set wr_vecnames
 
 * SWEEP
+* Each ac plot is destroyed once its record is written. A failed ac then leaves an empty record,
+* which the script refuses, instead of the loop gain of the point before.
 while vcm < vcm_stop
   alter vin dc = $&vcm
   ac dec 40 10 2e9
   let gain = -v(out)/v(inn)
-  let mag = db(gain)
-  let phase = 180 + 180/pi*cph(gain)
-* A failed meas keeps the value that it had before, so both start out of range here.
-  let ugf_point = -1
-  let pm_point = -1e6
-  meas ac ugf_point when mag=0
-  meas ac pm_point find phase when mag=0
-  echo "vcm $&vcm ugf_hz $&ugf_point pm $&pm_point"
-  if ugf_point < 0
-    let const.missed = const.missed + 1
-  end
-  if pm_point < -1e5
-    let const.missed = const.missed + 1
-  end
-  if ugf_point/1e6 < ugf_low
-    let const.ugf_low = ugf_point/1e6
-    let const.ugf_low_vcm = vcm
-  end
-  if pm_point < pm_low
-    let const.pm_low = pm_point
-    let const.pm_low_vcm = vcm
-  end
+  let loop_re = real(gain)
+  let loop_im = imag(gain)
+  wrdata loop_{$&k}.txt loop_re loop_im
+  set points = ( $points --point {$&vcm} loop_{$&k}.txt )
+  destroy $curplot
   let const.vcm = vcm + 0.05
+  let const.k = k + 1
 end
 
 * WORST POINTS
-* No figure is printed when a crossing was missed, so the run fails.
-if missed > 0
-  echo "unity-gain crossing not found at $&missed points"
-else
-  let ugf_mhz = ugf_low
-  let ugf_vcm_v = ugf_low_vcm
-  let pm_deg = pm_low
-  let pm_vcm_v = pm_low_vcm
-  print ugf_mhz ugf_vcm_v pm_deg pm_vcm_v
-end
+shell python3 $ROOT/scripts/loop_margin.py $points --at vcm_v
 .endc
 .end

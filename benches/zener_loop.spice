@@ -30,6 +30,7 @@ vop2 outp2 0 0.3
 .control
 set num_threads=1
 save vdd zd zg vinject#branch
+shell rm -f zener_loop_*.txt
 
 * ZENER RANGE
 * Each edge is the outermost common mode at which the loop gain at 1 kHz is still 2 or more.
@@ -69,10 +70,13 @@ set low = $&zener_low_v
 set high = $&zener_high_v
 
 * LOOP GAIN AT THREE COMMON MODES
-let margins = vector(3)
-let crossings = vector(3)
+* Both ac plots of a point are destroyed once its record is written. A failed ac then leaves an empty
+* record, which the script refuses, instead of the loop gain of the point before.
+set wr_singlescale
+set wr_vecnames
 let k = 0
 foreach level $low $half $high
+  set record = zener_loop_{$&k}.txt
   alter vcm dc = $level
   alter vinject ac = 1
   alter iinject ac = 0
@@ -85,24 +89,19 @@ foreach level $low $half $high
   let current_gain = (1 + i(vinject))/(-i(vinject))
   let tv = {$voltage_plot}.voltage_gain
   let gain = (tv*current_gain - 1)/(tv + current_gain + 2)
-  let gain_db = db(gain)
-  let phase_deg = 180/pi*cph(gain)
-  meas ac crossing_hz when gain_db=0 fall=1
-  meas ac phase_at_deg find phase_deg at=crossing_hz
-  let margin = 180 + phase_at_deg
-  set margin = $&margin
-  set crossing = $&crossing_hz
+  let loop_re = real(gain)
+  let loop_im = imag(gain)
+* Write only from the current-injection plot, where vinject carries no ac voltage. If that ac
+* failed, the voltage-injection plot would still be current and give a wrong loop gain.
+  let seam = vecmax(mag(v(zg) - v(zd)))
+  if seam < 1e-9
+    wrdata $record loop_re loop_im
+  end
+  destroy $curplot $voltage_plot
   setplot $scan
-  let margins[k] = $margin
-  let crossings[k] = $crossing
   let k = k + 1
 end
-let pm_low_deg = margins[0]
-let pm_mid_deg = margins[1]
-let pm_high_deg = margins[2]
-let pm_deg = vecmin(margins)
-let crossover_mhz = vecmax(crossings)/1e6
-let crossover_mid_mhz = crossings[1]/1e6
-print zener_low_v zener_high_v pm_low_deg pm_mid_deg pm_high_deg pm_deg crossover_mid_mhz crossover_mhz
+print zener_low_v zener_high_v
+shell python3 $ROOT/scripts/loop_margin.py --point low zener_loop_0.txt --point mid zener_loop_1.txt --point high zener_loop_2.txt --each --ugf-name crossover --highest
 .endc
 .end
