@@ -59,6 +59,8 @@ The figures below come from `signoff run signoff/kowhai.toml` on this revision (
 
 The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.48, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
 
+`make crossings` runs every bench at two crossings of the ranges, fast transistors at 1.7 V and slow transistors with high passives at 85 C. All binding rows hold there except two. f3db is 3.70 MHz at slow and 85 C, because the untrimmed resistors and capacitors spread R C by 1.78 against the window's 1.67 when their corner is crossed with temperature. offset_low reads 4.01 mV on the 30 fixed seeds at fast and 1.7 V (3.48 mV on 300 samples at fast and 1.9 V). At the same crossings THD is -61.1 and -57.4 dBc, the phase margin 63.7 and 62.9 degrees and the settling time 12.7 and 18.2 ns.
+
 Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run` ends SIGNOFF OPEN.
 
 ## Testbenches
@@ -79,7 +81,7 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | channel_tran | supply ramp, then 1 MHz and 20 MHz tones of 0.3 Vpp each at vdd/2 | pass_db, reject_db, startup_us |
 | sar_kick | channel at 1.35 V switched onto a 3 pF capacitor precharged to 0.35 V through transmission gates; vout and the sampled node against a 1 mV band | settle_ns |
 
-THD and tone gains, settling times and the gm deviation are taken by scripts/chan_tones.py, scripts/settle.py and scripts/gm_profile.py from records that the decks write. These scripts use the Python standard library only and are tested in tests/.
+THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. These scripts use the Python standard library only and are tested in tests/.
 
 ## Use
 
@@ -93,6 +95,7 @@ The project needs:
 |---|---|
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
+| `make crossings` | every bench at fast with 1.7 V and at slow at 85 C; fails at the end if a row was missed |
 | `make test` | the open items, `signoff run` on every configuration in signoff/, and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
