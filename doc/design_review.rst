@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Every finding below was fixed in the plan before the first circuit, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1). The last two columns name the run that covers each finding and what that run shows on the first-cut schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The last two columns name the run that covers each finding and what that run shows on the first-cut schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
 

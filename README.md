@@ -16,23 +16,6 @@ The op-amp has complementary lvt input pairs whose total transconductance is hel
  ibias 10 uA --> kowhai_bias --> vbp vbpc vbn vbnc vbtp vbtn --> kowhai_core
 ```
 
-## Blocks
-
-Every block is a hand-written SPICE subcircuit under spice/, on nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L of 0.35 um or more), res_high_po and cap_mim_m3_1.
-
-| Cell | File | Ports |
-|---|---|---|
-| kowhai_bias | spice/bias.spice | vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn |
-| kowhai_input | spice/input_stage.spice | vdd vss inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg |
-| kowhai_summing | spice/summing.spice | vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn cmp cmn |
-| kowhai_output | spice/output_stage.spice | vdd vss gp gn cmp cmn out |
-| kowhai_core | spice/core.spice | vdd vss inp inn out vbp vbpc vbn vbnc vbtp vbtn |
-| kowhai_rc | spice/rc_network.spice | in inp out vss |
-| kowhai_opamp | spice/opamp.spice | vdd vss ibias inp inn out |
-| kowhai_channel | spice/channel.spice | vdd vss ibias vin vout |
-
-The channel has no logic and no enable. It takes 10 uA into ibias and runs from 1.7 to 1.9 V and from 0 to 85 C.
-
 ## Results
 
 The figures below come from `signoff run signoff/kowhai.toml` on this revision (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every figure is from the schematic with estimated wire loads, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
@@ -59,9 +42,26 @@ The figures below come from `signoff run signoff/kowhai.toml` on this revision (
 
 The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.48, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
 
-`make crossings` runs every bench at two crossings of the ranges, fast transistors at 1.7 V and slow transistors with high passives at 85 C. All binding rows hold there except two. f3db is 3.70 MHz at slow and 85 C, because the untrimmed resistors and capacitors spread R C by 1.78 against the window's 1.67 when their corner is crossed with temperature. offset_low reads 4.01 mV on the 30 fixed seeds at fast and 1.7 V (3.48 mV on 300 samples at fast and 1.9 V). At the same crossings THD is -61.1 and -57.4 dBc, the phase margin 63.7 and 62.9 degrees and the settling time 12.7 and 18.2 ns.
+`make crossings` runs every bench at two crossings of the ranges, fast transistors at 1.7 V and slow transistors with high passives at 85 C. All binding rows hold there except two. f3db is 3.70 MHz at slow and 85 C, because the untrimmed resistors and capacitors spread R C by 1.78 against the window's 1.67 when their corner is crossed with temperature. offset_low reads 4.01 mV on the 30 fixed seeds at fast and 1.7 V (3.52 mV on 300 samples there). At the same crossings THD is -61.1 and -57.4 dBc, the phase margin 63.7 and 62.9 degrees and the settling time 12.7 and 18.2 ns.
 
 Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run` ends SIGNOFF OPEN.
+
+## Blocks
+
+Every block is a hand-written SPICE subcircuit under spice/, on nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L of 0.35 um or more), res_high_po and cap_mim_m3_1.
+
+| Cell | File | Ports |
+|---|---|---|
+| kowhai_bias | spice/bias.spice | vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn |
+| kowhai_input | spice/input_stage.spice | vdd vss inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg |
+| kowhai_summing | spice/summing.spice | vdd vss outn1 outn2 outp1 outp2 vbp vbpc vbn vbnc gp gn cmp cmn |
+| kowhai_output | spice/output_stage.spice | vdd vss gp gn cmp cmn out |
+| kowhai_core | spice/core.spice | vdd vss inp inn out vbp vbpc vbn vbnc vbtp vbtn |
+| kowhai_rc | spice/rc_network.spice | in inp out vss |
+| kowhai_opamp | spice/opamp.spice | vdd vss ibias inp inn out |
+| kowhai_channel | spice/channel.spice | vdd vss ibias vin vout |
+
+The channel has no logic and no enable. It takes 10 uA into ibias and runs from 1.7 to 1.9 V and from 0 to 85 C.
 
 ## Testbenches
 
