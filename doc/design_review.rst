@@ -88,4 +88,4 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - sar_kick at every corner
      - Settled in 10.3, 12.1 and 10.4 ns. vout dips by 315, 248 and 384 mV and inp moves by 5.1, 3.7 and 8.8 mV.
 
-The run that showed findings 2 and 6 on the first circuit, and the private runs behind them, are described in doc/failures.md.
+The runs that showed findings 2 and 6 on the first circuit are described in doc/failures.md.
