@@ -5,14 +5,16 @@ kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of 
 The op-amp has complementary lvt input pairs whose total transconductance is held constant by an electronic zener. Two diode-connected replicas of the input devices and a control transistor fix the sum of the NMOS and PMOS gate-source voltages, so the loop gain and the compensation hold across the input range. A folded-cascode summing circuit with a floating current source drives a class-AB common-source output with cascoded Miller compensation.
 
 ```
-                          +-------------------- C1 --------------------+
-                          |                                            |
- vin --[Rs]-- in --[R1]-- mid --[R2]-- inp --+--> inp  kowhai_core       |
-                                             |       input pairs, zener  |
-                                            C2       summing     out ----+--> vout --> SAR 3 pF
-                                             |       class-AB output     |
-                                            vss  +--> inn                |
-                                                 +-----------------------+
+                          +------------------- C1 --------------------+
+                          |                                           |
+ vin --[Rs]-- in --[R1]-- mid --[R2]-- inp --+--> inp   kowhai_core   |
+                                             |          input, zener  |
+                                            C2          summing       |
+                                             |          output   out -+--> vout --> SAR 3 pF
+                                            vss   +---> inn           |
+                                                  |                   |
+                                                  +-------------------+
+
  ibias 10 uA --> kowhai_bias --> vbp vbpc vbn vbnc vbtp vbtn --> kowhai_core
 ```
 
