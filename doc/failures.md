@@ -73,3 +73,13 @@ The 1 GH break inductor of the first zener_loop bench was replaced by a series v
 ## gm profile test deck short of its own answer
 
 The end-to-end test of gm_profile.py drives a B-source whose gm is quadratic in the common mode. At the default reltol the simulated gm came out 0.02 % low. The test deck now sets reltol to 1e-7. The input_gm bench moves by less than 1e-5 % at a tighter reltol, so it keeps the default.
+
+## Output noise over the stretch row
+
+The first circuit gave 225 uVrms at tt against the 120 uVrms stretch row, of which the network gave 28 uVrms. Per-device noise from a copy of filter_noise put the bottom mirror's flicker noise first (146 uV a device) and the top sources second. The attempts:
+
+1. The mirror got 470 ohm of degeneration and the top sources became 1000/2.6, which brought the total to 147 uVrms at tt.
+2. The input tails and the bias lines were checked as sources. The tails give 0.5 uV and the bias lines 29 uV, mostly thermal noise on vbp. Holding the zener reference gate on a noiseless source changed nothing.
+3. The THD fix raised the zener reference and put the total at 161.5 uVrms at tt (143.0 at slow, 194.7 at fast).
+
+The folding sources must carry 340 uA to keep the summing branches conducting while slewing, and the input gm is 0.5 to 0.6 mS, so each source's noise referred to the input exceeds that of the pairs. The row stays listed.
