@@ -6,7 +6,7 @@
 *   vbn   nfet_01v8 4/1 per 10 uA, sinks of the summing circuit
 *   vbnc  nfet_01v8_lvt 21.2/0.35 per 30 uA over 15 kohm, bottom cascodes of the summing circuit
 *   vbp   pfet_01v8 10/1 per 10 uA, sources of the summing circuit
-*   vbpc  pfet_01v8 10/0.5 per 10 uA, cascode on a vbp source, source at about 0.2 V Vsd
+*   vbpc  pfet_01v8 10/0.5 per 10 uA, cascode on a vbp source, source at 0.25 to 0.31 V Vsd
 *   vbtn  nfet_01v8 1.4/0.35 per 10 uA, NMOS input tail (Vdsat about 0.13 V)
 *   vbtp  pfet_01v8 8/0.35 per 10 uA, PMOS input tail (Vdsat about 0.11 V)
 

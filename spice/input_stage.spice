@@ -29,15 +29,15 @@ xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=92 l=0.77 ad=26.68 as=26.
 xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * MIRROR AND REFERENCE
-* The quarter-size mirror regulates the replicas at about 34 uA and returns only its reference into ntail.
+* The quarter-size mirror regulates the replicas at about 35 uA and returns only its reference into ntail.
 xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=1.25 ad=1.81 as=1.81 pd=13.08 ps=13.08
 * 8.6 uA sets the mid-range gm, trimmed for THD at 1.7 V over the three corners
 xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * CONTROL
-* about 48 uA shunt at mid-rail
+* about 36 uA shunt at mid-rail at tt
 xmc ntail zg ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.13 pF, about half of zd, crossover near 16 MHz
+* 0.13 pF, about half of zd, crossover 22 to 24 MHz over the corners
 xcz zd vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * CLAMP

@@ -38,6 +38,7 @@ xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 
 * FLOATING SOURCE BIAS
+* 10 uA stacks from vbp and vbn, two lvt diodes each, which set the gates of xmpf and xmnf.
 xmps snf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmns2 snf snf sn1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmns1 sn1 sn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -20,27 +20,27 @@ The op-amp has complementary lvt input pairs whose total transconductance is hel
 
 ## Results
 
-The figures below come from `signoff run signoff/kowhai.toml` on this revision (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every figure is from the schematic with estimated wire loads, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
+The figures below come from one `signoff run signoff/kowhai.toml` on this revision, made by `make test` on a clean clone (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every figure is from the schematic with estimated wire loads, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
 
-| Row | Limit | tt | slow | fast | Unit |
-|---|---|---|---|---|---|
-| f3db | 3.75 to 6.25 | 4.800 | 3.862 | 6.059 | MHz |
-| thd (1.7 V) | at most -55 | -59.9 | -59.0 | -61.1 | dBc |
-| ugf | at least 50 | 78.0 | 72.9 | 77.8 | MHz |
-| phase_margin | at least 55 | 64.6 | 62.1 | 64.9 | deg |
-| settling | at most 50 | 13.5 | 19.0 | 10.1 | ns |
-| zener_pm | at least 45 | 90.9 | 91.0 | 90.9 | deg |
-| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % |
-| offset_low, sigma of 30 samples | at most 4 | 3.56 | | | mV |
-| offset_mid, sigma of 30 samples | at most 4 | 3.23 | | | mV |
-| offset_high, sigma of 30 samples | at most 4 | 3.44 | | | mV |
-| power | at most 3.6 | 2.97 | | | mW |
-| function_pass | -0.5 to 0.5 | 0.020 | 0.016 | 0.016 | dB |
-| function_reject | at least 15 | 25.7 | 29.2 | 21.9 | dB |
-| startup | at most 5 | 0.28 | 0.41 | 0.20 | us |
-| sar_kick (project row) | at most 50 | 10.3 | 12.1 | 10.4 | ns |
-| noise (stretch) | at most 120 | 161.5 | 143.0 | 194.7 | uVrms |
-| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % |
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| f3db | 3.75 to 6.25 | 4.800 | 3.862 | 6.059 | MHz | schematic, `signoff run` |
+| thd (1.7 V) | at most -55 | -59.9 | -59.0 | -61.1 | dBc | schematic, `signoff run` |
+| ugf | at least 50 | 78.0 | 72.9 | 77.8 | MHz | schematic, `signoff run` |
+| phase_margin | at least 55 | 64.6 | 62.1 | 64.9 | deg | schematic, `signoff run` |
+| settling | at most 50 | 13.5 | 19.0 | 10.1 | ns | schematic, `signoff run` |
+| zener_pm | at least 45 | 90.9 | 91.0 | 90.9 | deg | schematic, `signoff run` |
+| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % | schematic, `signoff run` |
+| offset_low, sigma of 30 samples | at most 4 | 3.56 | | | mV | schematic, `signoff run` |
+| offset_mid, sigma of 30 samples | at most 4 | 3.23 | | | mV | schematic, `signoff run` |
+| offset_high, sigma of 30 samples | at most 4 | 3.44 | | | mV | schematic, `signoff run` |
+| power | at most 3.6 | 2.97 | | | mW | schematic, `signoff run` |
+| function_pass | -0.5 to 0.5 | 0.020 | 0.016 | 0.016 | dB | schematic, `signoff run` |
+| function_reject | at least 15 | 25.7 | 29.2 | 21.9 | dB | schematic, `signoff run` |
+| startup | at most 5 | 0.28 | 0.41 | 0.20 | us | schematic, `signoff run` |
+| sar_kick (project row) | at most 50 | 10.3 | 12.1 | 10.4 | ns | schematic, `signoff run` |
+| noise (stretch) | at most 120 | 161.5 | 143.0 | 194.7 | uVrms | schematic, `signoff run` |
+| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | schematic, `signoff run` |
 
 The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.48, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
 

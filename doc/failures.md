@@ -60,7 +60,7 @@ The attempts, each at 1.7 V on the schematic (tt, slow, fast):
 
 ## Offset over the limit at the low common mode
 
-The first circuit gave 5.3, 4.5 and 3.8 mV of offset sigma (30 samples at tt) against 4 mV. The summing circuit gave most of it. A sensitivity run that put 1 mV in series with each gate in turn found 5.1, 4.3 and 3.6 mV from the summing circuit alone, and 6.2 mV at the input for each mV of bottom mirror mismatch. The top sources became 1000/2.6, the bottom mirror got 470 ohm of degeneration, and the PMOS pair grew to 35 um2. The figures are now 3.56, 3.23 and 3.44 mV on the 30 fixed seeds and 3.22, 2.82 and 2.85 mV on 300 samples. The 30-sample figure moves by about 0.5 mV whenever a device is added, because the draws are reshuffled.
+The first circuit gave 5.3, 4.5 and 3.8 mV of offset sigma (30 samples at tt) against 4 mV. The summing circuit gave most of it. A sensitivity run that put 1 mV in series with each gate in turn found 5.1, 4.3 and 3.6 mV from the summing circuit alone, and 6.2 mV at the input for each mV of bottom mirror mismatch. The top sources became 1000/2.6, the bottom mirror got 470 ohm of degeneration, and the PMOS pair grew to 35 um2. A smaller NMOS pair (12/1.2, 14.4 um2) tried on the way raised offset_high to 4.02 mV, so the NMOS pair is 12.5/1.25. The figures are now 3.56, 3.23 and 3.44 mV on the 30 fixed seeds and 3.22, 2.82 and 2.85 mV on 300 samples. The 30-sample figure moves by about 0.5 mV whenever a device is added, because the draws are reshuffled.
 
 ## Tail headroom at the slow corner
 
@@ -83,3 +83,15 @@ The first circuit gave 225 uVrms at tt against the 120 uVrms stretch row, of whi
 3. The THD fix raised the zener reference and put the total at 161.5 uVrms at tt (143.0 at slow, 194.7 at fast).
 
 The folding sources must carry 340 uA to keep the summing branches conducting while slewing, and the input gm is 0.5 to 0.6 mS, so each source's noise referred to the input exceeds that of the pairs. The row stays listed.
+
+## Zener margin taken from the wrong run
+
+If the current-injection ac of zener_loop failed, the voltage-injection plot stayed current and the bench combined it with itself. Forced in a copy of the deck, this read 103.8 degrees instead of 90.9 and passed. The same hazard was in the first deck. The record of each point is now written only when v(zg) and v(zd) are equal in the plot, which holds only in the current-injection run, so a failed run leaves no record and no figure.
+
+## Loop records named through nutmeg variables
+
+The first loop_margin.py call took each point as LABEL=FILE. Nutmeg's set splits words at the equals sign, so the script saw a label without its file and refused the run. Labels and files are now two separate arguments. In zener_loop the record name used a vector of the scan plot after ac had made another plot current, which failed with "no such variable". The name is now built while the scan plot is current.
+
+## Script arguments through the ngspice shell command
+
+The ngspice shell command strips single quotes, so `'v(out)'` reached sh as bare parentheses and gave a syntax error. The decks quote vector names with double quotes. ngspice also ignores the exit status of a shell command, so a script that refuses its record leaves only a missing figure, and signoff then fails the row as not measured.
