@@ -6,37 +6,37 @@
 * L is short on purpose. The output conductance softens the hand-over between the pairs as a tail
 * leaves saturation, which lowers the switched input capacitance and improves THD at every corner.
 * 116 uA at vdd/2 (145 uA at the reference Vsd), sets the PMOS-only gm at the low end
-xmtp ptail vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.35 ad=33.64 as=33.64 pd=232.58 ps=232.58
+xmtp ptail vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.35 ad=16.82 as=21.02 pd=118.3 ps=147.9
 * 113 uA at vdd/2, sets the NMOS-only gm at the high end
-xmtn ntail vbtn vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=0.35 ad=4.12 as=4.12 pd=28.98 ps=28.98
+xmtn ntail vbtn vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=0.35 ad=2.059 as=4.118 pd=14.78 ps=29.56
 
 * PAIRS
 * Gate areas are kept small because a pair that turns off switches its gate capacitance onto inp.
 * The PMOS pair takes most of the area, since it alone sets the offset at the low end of the range.
 * W/L stays at 10 and 60 when the areas change, because the inversion level sets the shape of the gm profile.
 * W/L 10, 15.6 um2
-xmn1 outn1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xmn2 outn2 inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=3.63 as=3.63 pd=25.58 ps=25.58
+xmn1 outn1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=1.812 as=1.812 pd=13.66 ps=13.66
+xmn2 outn2 inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1.25 ad=1.812 as=1.812 pd=13.66 ps=13.66
 * W/L 60, 35 um2, low density for headroom at 1.7 V
-xmp1 outp1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
-xmp2 outp2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=13.34 as=13.34 pd=92.58 ps=92.58
+xmp1 outp1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=6.67 as=6.67 pd=47.16 ps=47.16
+xmp2 outp2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.77 ad=6.67 as=6.67 pd=47.16 ps=47.16
 
 * ZENER REPLICAS
 * Twice xmp1 and xmn1, so the zener takes over at a lower NMOS pair current when the pair turns on.
 * That removed a 10 % loop-gain peak at each edge of the zener range, which set THD at the slow corner.
 * Smaller replicas leave the mid-range gm nearly deaf to the reference.
-xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=92 l=0.77 ad=26.68 as=26.68 pd=184.58 ps=184.58
-xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1.25 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmrp rep rep ptail ptail sky130_fd_pr__pfet_01v8_lvt w=92 l=0.77 ad=13.34 as=20.01 pd=94.32 ps=141.5
+xmrn rep rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1.25 ad=3.625 as=5.437 pd=27.32 ps=40.98
 
 * MIRROR AND REFERENCE
 * The quarter-size mirror regulates the replicas at about 35 uA and returns only its reference into ntail.
-xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=1.25 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xmm zd rep ntail vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=1.25 ad=1.812 as=1.812 pd=13.66 ps=13.66
 * 8.6 uA sets the mid-range gm, trimmed for THD at 1.7 V over the three corners
 xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * CONTROL
 * about 36 uA shunt at mid-rail at tt
-xmc ntail zg ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc ntail zg ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 0.13 pF, about half of zd, crossover 22 to 24 MHz over the corners
 xcz zd vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
@@ -45,16 +45,4 @@ xcz zd vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * its turn-on level. Without it zd rises to vdd at the low end of the range, which slows re-entry.
 xmk vss rep zd zd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw1 ptail vss 20f
-cw2 ntail vss 20f
-cw3 outn1 vss 20f
-cw4 outn2 vss 20f
-cw5 outp1 vss 20f
-cw6 outp2 vss 20f
-cw7 rep vss 5f
-cw8 zd vss 5f
-cw9 zg vss 5f
-cw10 inp vss 5f
-cw11 inn vss 5f
 .ends kowhai_input

@@ -6,36 +6,36 @@
 * tail is steered into the other side, so the top must exceed the sum of both tails to keep the
 * output branch conducting through a full-scale step.
 * Long devices at the density that the 0.25 V of headroom allows, for matching.
-xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=290 as=290 pd=2000.58 ps=2000.58
-xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=290 as=290 pd=2000.58 ps=2000.58
+xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=145 pd=1014 ps=1014
+xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=145 pd=1014 ps=1014
 
 * TOP SOURCE REFERENCE
 * The top sources hang about 30 pF of gate on their line, so they get a 40 uA diode of their own
 * instead of the 10 uA vbp line, which would slow the start-up.
-xmqs vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=117.6 l=2.6 ad=34.1 as=34.1 pd=235.78 ps=235.78
+xmqs vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=2.378 as=4.756 pd=16.98 ps=33.96
+xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2.6 ad=17.4 as=17.4 pd=121.7 ps=121.7
 
 * TOP CASCODES
 * Kept narrow because their drain capacitance on gp and gn costs phase margin.
-xmp3 fa vbpc outn2 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmp4 gp vbpc outn1 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmp3 fa vbpc outn2 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xmp4 gp vbpc outn1 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * FLOATING SOURCE
 * The PMOS carries nearly all of the branch. fb is a mirror gate above gn, so xmnf only trickles.
-xmpf fb spf fa fa sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmpf fb spf fa fa sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=17.4 as=20.3 pd=123.5 ps=144.1
 xmnf fa snf fb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BOTTOM CASCODES
-xmn3 fb vbnc outp2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xmn3 fb vbnc outp2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=34.8 as=40.6 pd=247 ps=288.1
+xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=34.8 as=40.6 pd=247 ps=288.1
 
 * BOTTOM MIRROR
 * 470 ohm degeneration (0.16 V) cuts the mismatch and noise of the mirror by about three,
 * while the small gate area keeps the mirror pole clear of the crossover.
-xmn1 outp2 fb sb1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmn2 outp1 fb sb2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
-xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
+xmn1 outp2 fb sb1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
+xmn2 outp1 fb sb2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
+xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=5.73 l=7
+xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=5.73 l=7
 
 * FLOATING SOURCE BIAS
 * 10 uA stacks from vbp and vbn, two lvt diodes each, which set the gates of xmpf and xmnf.
@@ -56,16 +56,4 @@ xcnf snf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * cmp and cmn are the folding nodes outn1 and outp1 under their other names. kowhai_core
 * connects each pair of ports to one net, so nothing inside uses cmp or cmn.
 
-* WIRE LOADS
-cw1 gp vss 20f
-cw2 gn vss 20f
-cw3 fa vss 5f
-cw4 fb vss 5f
-cw5 snf vss 5f
-cw6 sn1 vss 5f
-cw7 spf vss 5f
-cw8 sp1 vss 5f
-cw9 vbq vss 5f
-cw10 sb1 vss 5f
-cw11 sb2 vss 5f
 .ends kowhai_summing
