@@ -24,8 +24,20 @@ def unwrapped_phase(real, imag):
     return phases
 
 
+def margin_in_range(margin):
+    """Margin reduced to -180 to 180 degrees.
+
+    A loop with a network of its own, such as the op-amp's loop inside the channel, can unwrap a whole
+    turn upward before crossover, so whole turns are taken off. A margin below -180 degrees is refused,
+    since adding turns would make a loop that lost more than half a turn pass.
+    """
+    if margin < -180:
+        raise RecordError(f"the phase margin is {margin:.1f} deg, more than half a turn lost at crossover")
+    return margin - 360 * math.floor((margin + 180) / 360)
+
+
 def crossover(frequency, real, imag):
-    """First frequency where |T| falls through 1, and 180 degrees plus the phase of T there."""
+    """First frequency where |T| falls through 1, and 180 degrees plus the phase of T there, in range."""
     magnitude = [math.hypot(re_part, im_part) for re_part, im_part in zip(real, imag)]
     if min(magnitude) <= 0:
         raise RecordError("the loop gain is zero at some frequency")
@@ -46,7 +58,7 @@ def crossover(frequency, real, imag):
             low, high = math.log10(frequency[index]), math.log10(frequency[index + 1])
             unity = 10 ** (low + fraction * (high - low))
             at_unity = phase[index] + fraction * (phase[index + 1] - phase[index])
-            return unity, 180 + at_unity
+            return unity, margin_in_range(180 + at_unity)
     raise RecordError(f"|T| does not fall through 1 up to {frequency[-1]:g} Hz")
 
 

@@ -121,6 +121,49 @@ def test_phase_that_returns_above_minus_180(tmp_path):
     assert values["pm_deg"] == pytest.approx(margin, abs=0.05)
 
 
+def full_turn_answer(unity, corner):
+    """Margin of an integrator behind two all-pass sections, as unwrapped and as reduced."""
+    unwrapped = 90 + 4 * math.degrees(math.atan(unity / corner))
+    return unwrapped, unwrapped - 360
+
+
+def test_margin_unwrapped_by_a_full_turn_is_reduced():
+    """Two all-pass sections at 5.7 MHz lift the phase of a 62 MHz integrator by 339 degrees."""
+    unwrapped, margin = full_turn_answer(62e6, 5.7e6)
+    assert unwrapped > 360
+    values = margins("--point", "only", CASES / "loop_record_full_turn.txt")
+    assert values["ugf_mhz"] == pytest.approx(62.0, abs=1e-3)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_reduced_margin_is_the_worst(tmp_path, order):
+    """The reduced margin, not its unwrapped 429 degrees, is compared with the other point."""
+    unwrapped, margin = full_turn_answer(62e6, 5.7e6)
+    points = [("0.4", CASES / "loop_record_full_turn.txt"),
+              ("1.3", write_record(tmp_path / "steady.txt", STEADY, start=10))]
+    arguments = []
+    for index in order:
+        arguments += ["--point", *points[index]]
+    values = margins(*arguments, "--at", "vcm_v")
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert values["pm_vcm_v"] == 0.4
+    assert values["ugf_mhz"] == pytest.approx(60.0, abs=1e-3)
+    assert values["ugf_vcm_v"] == 1.3
+
+
+def test_margin_below_half_a_turn_lost_fails(tmp_path):
+    """Five equal poles cross unity at -377 degrees; adding a turn would read +163."""
+    dc_gain, corner = 1000, 1e6
+    unity = corner * math.sqrt(dc_gain ** (2 / 5) - 1)
+    assert 180 - 5 * math.degrees(math.atan(unity / corner)) < -180
+    record = write_record(tmp_path / "r.txt", poles(dc_gain, *[corner] * 5), start=10, stop=1e9)
+    result = run("--point", "only", record)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "half a turn" in result.stderr
+
+
 def test_first_crossing_counts(tmp_path):
     """Zeros lift the gain above 1 again near 300 MHz, and it falls once more near 5 GHz."""
     def gain(f):
