@@ -1,8 +1,8 @@
 * kowhai_output: class-AB common-source output with cascoded Miller compensation
-.subckt kowhai_output vdd vss gp gn cmp cmn out
+.subckt kowhai_output vdd vss vbp gp gn cmp cmn out
 
 * OUTPUT PAIR
-* about 0.54 mA quiescent at tt (0.34 mA slow, 0.83 mA fast), so gm/C of the 3 pF load sits above
+* about 0.54 mA quiescent at tt (0.40 mA slow, 0.74 mA fast), so gm/C of the 3 pF load sits above
 * twice the crossover
 xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xmno out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.42 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -13,27 +13,10 @@ xmno out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.42 ad=17.4 as=17.4 pd=1
 xmpc gn sp gp gp sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmnc gp sn gn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* STACK REFERENCE
-* The Vgs of xmrb over 32.5 kohm sets about 22 uA at tt, apart from ibias. xmpa sets the gate line ra
-* that xmpn and xmss copy, and xcr is 0.2 pF of decoupling on rg.
-xmpa ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpb rg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmra ra rg rr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmrb rg rr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrr rr vss vss sky130_fd_pr__res_high_po w=1 l=100
-xcr rg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* START-UP
-* While the reference is off, the long weak xmsl holds sg low and xmsu lifts rg. Once the reference runs,
-* xmss pulls sg to vdd against xmsl and xmsu turns off (0.3 nA at tt).
-xmsu rg sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmss sg ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmsl sg vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * NMOS STACK
-* 50 uA from the reference. The loop of xmnd1 and xmnd2 against xmno and xmnc sets the quiescent current.
-* xmpn is wide for its Vdsat, which keeps it saturated under the stack at the slow corner
-xmpn sn ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+* The loop of xmnd1 and xmnd2 against xmno and xmnc sets the quiescent current.
+* 55 uA copy of the vbp line (50.6 uA at tt with its lower Vsd), sized for 0.54 mA quiescent at tt
+xmpn sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmnd2 sn sn n1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnd1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=4.872 as=4.872 pd=34.18 ps=34.18
 
