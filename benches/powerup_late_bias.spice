@@ -1,0 +1,46 @@
+* kowhai channel: power-up with the bias current arriving 2 us after the supply
+.include $ROOT/spice/channel.spice
+
+* POWER-UP
+* The supply is up at 1 us and the bias current at 3 us, through the meter vbias.
+vdd vdd 0 pwl 0 0 1u {vdd}
+ib vdd bias pwl 0 0 3u 0 3.1u 10u
+vbias bias ibias 0
+
+* INPUT
+* The level ramps with the supply.
+vlevel src 0 pwl 0 0 1u {vdd/2}
+rs src vin 100
+xch vdd 0 ibias vin vout kowhai_channel
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+.control
+save vdd vout src i(vbias)
+tran 2n 9u 0 10n uic
+
+* EVENTS
+meas tran supply_final find v(vdd) at=8.9u
+let supply_90 = 0.9*supply_final
+meas tran supply_90_time when v(vdd)=supply_90 rise=1
+meas tran bias_90_time when i(vbias)=9u rise=1
+let later = supply_90_time
+if bias_90_time > supply_90_time
+  let later = bias_90_time
+end
+
+* START-UP
+* The error is taken against the input as it is at each instant.
+let error = abs(v(vout)-v(src))
+meas tran error_final max error from=8.5u to=9u
+meas tran settle_time when error=0.01 fall=last from=0.1u to=9u
+if error_final < 0.01
+  let startup_us = (settle_time-later)*1e6
+  if startup_us < 0
+    let startup_us = 0
+  end
+  print startup_us
+else
+  echo "startup: vout is not within 10 mV of its input level by 9 us"
+end
+.endc
+.end
