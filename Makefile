@@ -1,7 +1,7 @@
 CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
-BENCHES := $(CHANNEL) filter_noise opamp_loop opamp_step input_gm zener_loop offset sar_kick
+BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
 PYTHON  ?= python3
 VENV    := build/venv
 

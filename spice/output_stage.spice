@@ -15,13 +15,14 @@ xmnc gp sn gn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.
 
 * NMOS STACK
 * The loop of xmnd1 and xmnd2 against xmno and xmnc sets the quiescent current.
-* 55 uA copy of the vbp line (50.6 uA at tt with its lower Vsd), sized for 0.54 mA quiescent at tt
+* 55 uA copy of vbp, 50.6 uA at tt at its lower Vsd, for 0.54 mA quiescent; 0.12 V above Vdsat at slow
 xmpn sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xmnd2 sn sn n1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnd1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=4.872 as=4.872 pd=34.18 ps=34.18
 
 * PMOS STACK
-* sink copies xmnd1; wells on their own sources keep the stack under 1.55 V at the slow corner
+* The sink copies xmnd1, so both stacks carry the vbp copy's current. Wells on their own sources keep
+* the stack under 1.55 V at the slow corner.
 xmns sp n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xmpd1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18
 xmpd2 sp sp p1 p1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
