@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The last two columns name the run that covers each finding and what that run shows on the first-cut schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1, R2 and R8 of that review are repaired in the schematic and its benches (the last three rows). The last two columns name the run that covers each finding and what that run shows on the schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
 
@@ -26,7 +26,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - serious
      - In the first circuit this set THD, at -52.9 dBc at slow. The loop gain at 1 MHz rose by up to 10 % at the edges of the zener's range, because the NMOS pair turned on before the zener took over. The zener replicas are now twice the pair devices and the reference is 8.6 uA, which holds the loop gain at 1 MHz within about 4 % of its mean over the swing.
      - filter_thd at every corner (1.7 V), input_gm
-     - THD -59.9, -59.0 and -61.1 dBc (tt, slow, fast).
+     - THD -59.8, -59.0 and -61.4 dBc (tt, slow, fast).
    * - 3
      - Equal tails at 8 Iref put gm 30 to 60 % high at the NMOS-only end.
      - blocking
@@ -50,7 +50,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - serious
      - The first circuit still starved a branch (1.0 uA at tt). The top sources now carry 340 uA each against tails of about 115 uA.
      - opamp_step (branch_min_ua, cmp and cmn excursions)
-     - Least branch current 111, 96 and 160 uA. Miller node excursions under 100 mV. Settling 13.5, 19.0 and 10.1 ns.
+     - Least branch current 111, 98 and 156 uA. Miller node excursions under 100 mV. Settling 12.9, 18.4 and 10.2 ns.
    * - 7
      - The model took C from kowhai_rc alone, missing the op-amp input capacitance and Rs, which put its f3dB 14 to 27 % high.
      - serious
@@ -62,30 +62,48 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - serious
      - opamp_loop sweeps the common mode in 50 mV steps and reports the worst point. The output pair carries 0.54 mA quiescent at tt.
      - opamp_loop at every corner
-     - Worst phase margin 64.6, 62.1 and 64.9 degrees, least UGF 78.0, 72.9 and 77.8 MHz.
+     - Worst phase margin 64.7, 63.6 and 63.6 degrees, least UGF 77.8, 72.9 and 77.3 MHz.
    * - 9
      - The noise budget took kT/C2 alone and a flat op-amp noise gain.
      - minor (stretch)
      - Still open. The 340 uA folding sources and the bottom mirror dominate, referred to the input through a gm of 0.5 to 0.6 mS.
      - filter_noise (network, source and op-amp shares)
-     - 161.5, 143.0 and 194.7 uVrms against the 120 uVrms stretch row, of which the network gives 26 to 31 uVrms. Listed in signoff/pending.
+     - 161.1, 142.8 and 191.9 uVrms against the 120 uVrms stretch row, of which the network gives 26 to 31 uVrms. Listed in signoff/pending.
    * - 10
      - The PMOS pair size in the plan contradicted its text.
      - minor
      - One set of sizes: NMOS W/L 10 (15.6 um2), PMOS W/L 60 (35 um2).
      - offset, input_gm
-     - Offset sigma 3.56, 3.23 and 3.44 mV at 0.2 V, mid-supply and vdd - 0.2 V (30 samples at tt); 3.22, 2.82 and 2.85 mV with 300 samples.
+     - Offset sigma 3.55, 3.23 and 3.45 mV at 0.2 V, mid-supply and vdd - 0.2 V (30 samples at tt); 3.22, 2.82 and 2.85 mV with 300 samples.
    * - 11
      - The CI time was about 60 CPU minutes, not 25.
      - minor
      - Benches kept short; the fault reruns only the phase-margin row.
      - The time of .ci/run
-     - The whole ``signoff run`` takes about 30 s on 8 cores, the fault included.
+     - The whole ``signoff run`` takes about 25 s on 8 cores, the fault included.
    * - S1
      - The SAR's sampling kick enters the filter through C1, but settling was tested only on the bare follower. A 1 V dip on vout was estimated to leave about 20 mV on inp at 50 ns.
      - serious
      - sar_kick: the channel holds vout at 1.35 V and a transistor switch connects a 3 pF MIM precharged to 0.35 V. Project row sar_kick, at most 50 ns to 1 mV on vout and on the sampled node. The estimate did not hold, because mid follows vout through C1 and only a small charge reaches inp through R2.
      - sar_kick at every corner
-     - Settled in 10.3, 12.1 and 10.4 ns. vout dips by 315, 248 and 384 mV and inp moves by 5.1, 3.7 and 8.8 mV.
+     - Settled in 10.3, 12.0 and 15.6 ns. vout dips by 314, 240 and 392 mV and inp moves by 5.0, 3.5 and 9.3 mV. At fast the network's own tail on inp sets the time, and vout follows it.
+   * - R1
+     - The output stage had its own Vgs-over-R stack reference with a start-up circuit, so its quiescent current followed res_high_po and a threshold (0.33, 0.53 and 0.81 mA at slow, tt and fast) and the second self-biased loop was started only by the 1 us supply ramp of channel_tran.
+     - serious
+     - The reference, its resistor, capacitor and start-up devices are removed. The NMOS stack takes 55 uA from a pfet_01v8 copy of vbp (55/1, the line's 10/1 per 10 uA), which carries 50.6 uA at tt at its lower Vsd. The PMOS stack's sink still copies the NMOS stack. kowhai_output has the ports vdd vss vbp gp gn cmp cmn out.
+     - power (iq_out_ua, power_mw) at every corner, powerup_late_bias and powerup_slow_supply at every corner (project rows startup_late_bias and startup_slow_supply, at most 5 us)
+     - Output quiescent current 541, 404 and 737 uA (tt, slow, fast), supply power 2.90 mW at tt. With the bias current arriving 2 us after the supply, vout is within 10 mV of its input 0.56, 0.65 and 0.38 us after the bias reaches 90 %. On a 100 us supply ramp the output already follows its input within 10 mV from 55.9, 63.5 and 46.0 us (supply at 1.01, 1.08 and 0.87 V), before the 90 % point, so the row reads 0. Every other binding row holds at every corner.
+   * - R2
+     - scripts/loop_margin.py unwrapped the phase from the lowest frequency and kept a whole turn when the loop was measured inside the channel, where the network's positive feedback through C1 lifts the phase through +180 degrees before crossover. It printed 428.9 degrees at fast.
+     - serious
+     - A margin above 180 degrees loses whole turns. One below -180 degrees is refused, because adding a turn would make a loop that lost more than half a turn pass. channel_loop measures the op-amp's loop with kowhai_rc in place and has project rows channel_ugf (at least 50 MHz) and channel_pm (at least 55 degrees).
+     - tests/test_loop_margin.py on tests/cases/loop_record_full_turn.txt, ``make unit``; channel_loop at every corner
+     - The test record (a 62 MHz integrator behind two all-pass sections at 5.7 MHz) reads 68.99 degrees, which the script before the fix read as 428.98. channel_loop gives a least UGF of 65.3, 62.8 and 60.5 MHz and a worst phase margin of 69.0, 67.7 and 68.9 degrees, against 77.8, 72.9 and 77.3 MHz for the bare follower.
+   * - R8
+     - A sink for the PMOS stack copied from vbn was expected to sit at the edge of triode at slow, and the new vbp copy under the NMOS stack has only the room that two lvt diodes leave below vdd.
+     - serious
+     - Only the NMOS stack is fed from vbp. The PMOS stack's sink stays an lvt copy of xmnd1. The power bench prints Vds - Vdsat of both, and project rows stack_source_margin and stack_sink_margin hold them above 0 at every corner.
+     - power at every corner and at the crossings (``make crossings``)
+     - Source 0.285, 0.118 and 0.464 V, sink 0.601, 0.284 and 0.973 V (tt, slow, fast). At fast with 1.7 V they are 0.270 and 0.791 V, at slow and 85 C 0.151 and 0.463 V. The PMOS stack leaves the sink's drain at 0.39 V at slow, and an nfet_01v8 copy of vbn tried there kept 0.21 V, so the lvt copy is kept for its larger margin and because it ties the two stack currents together.
 
-The runs that showed findings 2 and 6 on the first circuit are described in doc/failures.md.
+The runs that showed findings 2 and 6 on the first circuit, and the failures met while R1 and R2 were repaired, are described in doc/failures.md. The figures of R1, R2 and R8 come from ``signoff run signoff/kowhai.toml``, except the crossings (``make crossings``) and the figures of the first circuit's stack reference, which came from an operating point of the power bench's circuit before the change.

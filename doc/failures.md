@@ -95,3 +95,11 @@ The first loop_margin.py call took each point as LABEL=FILE. Nutmeg's set splits
 ## Script arguments through the ngspice shell command
 
 The ngspice shell command strips single quotes, so `'v(out)'` reached sh as bare parentheses and gave a syntax error. The decks quote vector names with double quotes. ngspice also ignores the exit status of a shell command, so a script that refuses its record leaves only a missing figure, and signoff then fails the row as not measured.
+
+## Output stack copy short of its current
+
+The first vbp copy under the NMOS stack was 50/1, five times the line's device. It carried only 46.1 uA at tt and put the output quiescent current at 473 uA (350 and 655 uA at slow and fast), against 0.54 mA before the change. The copy works at 0.46 V of Vsd under the stack, well below the diode's own, and at L = 1 um its output conductance costs about 8 % of the current. The translinear loops then raise the quiescent current by about 1.4 % for each 1 % of stack current. The copy is now 55/1, which carries 50.6 uA and gives 541, 404 and 737 uA (operating point of the power bench's circuit, then `signoff sim signoff/kowhai.toml power --corner CORNER`).
+
+## Loop margin of the channel a full turn high
+
+The first channel_loop run at fast printed a phase margin of 428.9 degrees at Vcm 1.55 V, through the loop-margin script as it then was. With the feedback opened at inn, the network still returns out to inp through C1. Over the band of the filter that positive feedback outweighs the op-amp's own, so the phase of T rises from 0 through +180 degrees before crossover, and the unwrapping kept the whole turn. The script now takes whole turns off a margin above 180 degrees and refuses one below -180 degrees. The same records then give 68.9 degrees.
