@@ -3,20 +3,26 @@ CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
 BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS     := build/layout/kowhai_core.gds
 VENV    := build/venv
 
-.PHONY: all channel corners crossings test unit signoff pending clean
+.PHONY: all channel corners crossings test unit signoff pending layout clean
 
 all: channel
 
+# LAYOUT
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
+
 # CHANNEL AT ONE CORNER
-channel:
+channel: layout
 	@for bench in $(CHANNEL); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # EVERY BENCH AT EVERY CORNER
-corners:
+corners: layout
 	@for corner in tt slow fast; do \
 		for bench in $(BENCHES); do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -26,7 +32,7 @@ corners:
 # CROSSINGS OF THE RANGES
 # Fast transistors at the lowest supply, and slow transistors and high passives when hot.
 # Every bench runs, and the target fails at the end if any row was missed.
-crossings:
+crossings: layout
 	@status=0; \
 	for cross in "fast vdd=1.7" "slow temp=85"; do \
 		set -- $$cross; \
@@ -49,7 +55,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending
+signoff: pending layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done
