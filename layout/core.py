@@ -217,7 +217,9 @@ def place_row(canvas, units, y0):
 def build(path):
     canvas = Canvas("kowhai_core")
     rows = floorplan()
-    y = 0
+    mim_top = max(Mim(w, l).height for _, w, l, _, _ in MIMS)
+    landing = mim_top + LANDING
+    y = landing + LANDING
     channels = []
     width = 0
     for units in rows:
@@ -232,8 +234,7 @@ def build(path):
         width = max(width, right)
 
     # TRUNKS
-    mim_y = y + LANDING + 1500
-    trunks = plan_trunks(channels, width, mim_y)
+    trunks = plan_trunks(channels, width, landing)
     for channel, strips in channels:
         extra = {}
         for net, x, y0, y1 in trunks:
@@ -256,11 +257,11 @@ def build(path):
     cursor = 0
     for name, w, l, top_net, bottom_net in MIMS:
         mim = Mim(w, l)
-        top, tab = mim.draw(canvas, cursor, mim_y)
+        top, tab = mim.draw(canvas, cursor, mim_top - mim.height)
         for net, box in ((top_net, top), (bottom_net, tab)):
             x = trunk_at(trunks, net, box[0], box[2])
-            canvas.rect("met4", x - 200, mim_y - LANDING - 200, x + 200, box[1] + 400)
-            via3(canvas, x, mim_y - LANDING)
+            canvas.rect("met4", x - 200, box[3] - 400, x + 200, landing + 200)
+            via3(canvas, x, landing)
         cursor += mim.width + 1500
 
     # PORTS
@@ -275,7 +276,7 @@ def build(path):
     return canvas, rows
 
 
-def plan_trunks(channels, width, mim_y):
+def plan_trunks(channels, width, landing):
     """Metal 3 trunks, one a net that spans rows, at the free slot nearest its strips."""
     trunks = []
 
@@ -308,7 +309,7 @@ def plan_trunks(channels, width, mim_y):
         for net, x in ((top_net, cursor + 200 + mim.w / 2),
                        (bottom_net, cursor + 200 + mim.w + 1400)):
             ys = sorted(rows_of[net])
-            take(net, x, ys[0], mim_y - LANDING, exact=True)
+            take(net, x, landing, ys[-1], exact=True)
         cursor += mim.width + 1500
     for net, ys in sorted(rows_of.items()):
         ys = sorted(ys)
