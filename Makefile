@@ -2,6 +2,9 @@ CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
 BENCHES := $(CHANNEL) filter_noise opamp_loop opamp_step input_gm zener_loop offset sar_kick
+CROSSINGS := slow_hot fast_cold fast_low slow_rclow fast_rchigh
+CROSS_CONFIG := sweeps/crossings.toml
+CROSS_OUT := build/crossings
 PYTHON  ?= python3
 VENV    := build/venv
 
@@ -24,17 +27,27 @@ corners:
 	done
 
 # CROSSINGS OF THE RANGES
-# Fast transistors at the lowest supply, and slow transistors and high passives when hot.
-# Every bench runs, and the target fails at the end if any row was missed.
+# A failed sim only marks the run, so that every bench is seen at every crossing before the
+# target fails. Stretch misses leave the exit status at zero.
 crossings:
-	@status=0; \
-	for cross in "fast vdd=1.7" "slow temp=85"; do \
-		set -- $$cross; \
+	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT); \
+	for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
-			signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 || status=1; \
+			log=$(CROSS_OUT)/$$corner.$$bench.log; \
+			signoff sim -j 1 --out $(CROSS_OUT)/$$corner.$$bench --corner $$corner \
+				$(CROSS_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at $$corner" >>$(CROSS_OUT)/failed; \
+			cat $$log; \
 		done; \
 	done; \
-	exit $$status
+	echo; echo "Rows missed at the crossings:"; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do \
+			grep -h '^row .*, missed' $(CROSS_OUT)/$$corner.$$bench.log; \
+		done; \
+	done; \
+	if [ -s $(CROSS_OUT)/failed ]; then \
+		echo "Binding row missed or bench failed:"; cat $(CROSS_OUT)/failed; exit 1; \
+	fi
 
 # TESTS
 $(VENV)/ok:
