@@ -5,10 +5,13 @@ BENCHES := $(CHANNEL) filter_noise opamp_loop opamp_step input_gm zener_loop off
 CROSSINGS := slow_hot fast_cold fast_low slow_rclow fast_rchigh
 CROSS_CONFIG := sweeps/crossings.toml
 CROSS_OUT := build/crossings
+MISMATCH := filter_thd opamp_loop opamp_step power $(if $(wildcard benches/channel_loop.spice),channel_loop)
+MISMATCH_CONFIG := sweeps/mismatch.toml
+MISMATCH_OUT := build/mismatch
 PYTHON  ?= python3
 VENV    := build/venv
 
-.PHONY: all channel corners crossings test unit signoff pending clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending clean
 
 all: channel
 
@@ -47,6 +50,33 @@ crossings:
 	done; \
 	if [ -s $(CROSS_OUT)/failed ]; then \
 		echo "Binding row missed or bench failed:"; cat $(CROSS_OUT)/failed; exit 1; \
+	fi
+
+# MISMATCH
+# Thirty samples of each bench at slow, then 300 offset samples at each corner.
+# channel_loop joins once its deck exists, and must then have sample rows of its own.
+mismatch:
+	@rm -rf $(MISMATCH_OUT); mkdir -p $(MISMATCH_OUT); \
+	for bench in $(MISMATCH); do \
+		log=$(MISMATCH_OUT)/slow.$$bench.log; \
+		signoff sim -j 2 --out $(MISMATCH_OUT)/slow.$$bench --corner slow \
+			$(MISMATCH_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at slow" >>$(MISMATCH_OUT)/failed; \
+		cat $$log; \
+	done; \
+	for corner in tt slow fast; do \
+		log=$(MISMATCH_OUT)/$$corner.offset.log; \
+		signoff sim -j 2 --out $(MISMATCH_OUT)/$$corner.offset --corner $$corner --samples 300 \
+			$(MISMATCH_CONFIG) offset >$$log 2>&1 || echo "offset at $$corner" >>$(MISMATCH_OUT)/failed; \
+		cat $$log; \
+	done; \
+	case "$(MISMATCH)" in *channel_loop*) \
+		grep -q '"channel_loop\.' $(MISMATCH_CONFIG) || \
+			echo "channel_loop has no sample rows in $(MISMATCH_CONFIG)" >>$(MISMATCH_OUT)/failed;; \
+	esac; \
+	echo; echo "Rows missed on mismatch samples:"; \
+	grep -h '^row .*, missed' $(MISMATCH_OUT)/*.log; \
+	if [ -s $(MISMATCH_OUT)/failed ]; then \
+		echo "Binding row missed or bench failed:"; cat $(MISMATCH_OUT)/failed; exit 1; \
 	fi
 
 # TESTS
