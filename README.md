@@ -44,7 +44,7 @@ The figures below come from one `signoff run signoff/kowhai.toml` on this revisi
 
 The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.48, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
 
-`make crossings` runs every bench at two crossings of the ranges, fast transistors at 1.7 V and slow transistors with high passives at 85 C. All binding rows hold there except two. f3db is 3.70 MHz at slow and 85 C, because the untrimmed resistors and capacitors spread R C by 1.78 against the window's 1.67 when their corner is crossed with temperature. offset_low reads 4.01 mV on the 30 fixed seeds at fast and 1.7 V (3.52 mV on 300 samples there). At the same crossings THD is -61.1 and -57.4 dBc, the phase margin 63.7 and 62.9 degrees and the settling time 12.7 and 18.2 ns.
+`make crossings` runs every bench at the five crossings of the ranges, and `make mismatch` runs the channel and op-amp benches on 30 mismatch samples at slow and the offset bench on 300 samples at each corner. doc/crossings.md records both. f3db misses at the four crossings that pair a passive corner with the other end of the temperature range (3.63 to 6.43 MHz), because the untrimmed resistors and capacitors spread R C over temperature wider than the window. offset_low reads 4.01 and 4.25 mV on the 30 fixed seeds at fast_low and fast_rchigh (3.52 and 3.75 mV on 300 samples). power reads 3.70 mW at fast_cold, where the specification states no power but `signoff sim --corner` still holds the row. On mismatch samples THD at 1.7 V misses at slow, at -52.0 dBc for the worst of 30 samples.
 
 Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run` ends SIGNOFF OPEN.
 
@@ -97,7 +97,8 @@ The project needs:
 |---|---|
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
-| `make crossings` | every bench at fast with 1.7 V and at slow at 85 C; fails at the end if a row was missed |
+| `make crossings` | every bench at each of the five crossings (sweeps/crossings.toml), one at a time; lists the missed rows and fails at the end if a binding row was missed |
+| `make mismatch` | filter_thd, opamp_loop, opamp_step and power (and channel_loop once its deck exists) on 30 samples at slow, offset on 300 samples at each corner (sweeps/mismatch.toml); fails at the end if a sample missed a binding row |
 | `make test` | the open items, `signoff run` on every configuration in signoff/, and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
