@@ -2,12 +2,18 @@ CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
 BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
+CROSSINGS := slow_hot fast_cold fast_low slow_rclow fast_rchigh
+CROSS_CONFIG := sweeps/crossings.toml
+CROSS_OUT := build/crossings
+MISMATCH := filter_thd opamp_loop opamp_step power $(if $(wildcard benches/channel_loop.spice),channel_loop)
+MISMATCH_CONFIG := sweeps/mismatch.toml
+MISMATCH_OUT := build/mismatch
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS     := build/layout/kowhai_core.gds
 VENV    := build/venv
 
-.PHONY: all channel corners crossings test unit signoff pending layout clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending layout clean
 
 all: channel
 
@@ -30,17 +36,54 @@ corners: layout
 	done
 
 # CROSSINGS OF THE RANGES
-# Fast transistors at the lowest supply, and slow transistors and high passives when hot.
-# Every bench runs, and the target fails at the end if any row was missed.
+# A failed sim only marks the run, so that every bench is seen at every crossing before the
+# target fails. Stretch misses leave the exit status at zero.
 crossings: layout
-	@status=0; \
-	for cross in "fast vdd=1.7" "slow temp=85"; do \
-		set -- $$cross; \
+	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT); \
+	for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
-			signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 || status=1; \
+			log=$(CROSS_OUT)/$$corner.$$bench.log; \
+			signoff sim -j 1 --out $(CROSS_OUT)/$$corner.$$bench --corner $$corner \
+				$(CROSS_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at $$corner" >>$(CROSS_OUT)/failed; \
+			cat $$log; \
 		done; \
 	done; \
-	exit $$status
+	echo; echo "Rows missed at the crossings:"; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do \
+			grep -h '^row .*, missed' $(CROSS_OUT)/$$corner.$$bench.log; \
+		done; \
+	done; \
+	if [ -s $(CROSS_OUT)/failed ]; then \
+		echo "Binding row missed or bench failed:"; cat $(CROSS_OUT)/failed; exit 1; \
+	fi
+
+# MISMATCH
+# Thirty samples of each bench at slow, then 300 offset samples at each corner.
+# channel_loop joins once its deck exists, and must then have sample rows of its own.
+mismatch: layout
+	@rm -rf $(MISMATCH_OUT); mkdir -p $(MISMATCH_OUT); \
+	for bench in $(MISMATCH); do \
+		log=$(MISMATCH_OUT)/slow.$$bench.log; \
+		signoff sim -j 2 --out $(MISMATCH_OUT)/slow.$$bench --corner slow \
+			$(MISMATCH_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at slow" >>$(MISMATCH_OUT)/failed; \
+		cat $$log; \
+	done; \
+	for corner in tt slow fast; do \
+		log=$(MISMATCH_OUT)/$$corner.offset.log; \
+		signoff sim -j 2 --out $(MISMATCH_OUT)/$$corner.offset --corner $$corner --samples 300 \
+			$(MISMATCH_CONFIG) offset >$$log 2>&1 || echo "offset at $$corner" >>$(MISMATCH_OUT)/failed; \
+		cat $$log; \
+	done; \
+	case "$(MISMATCH)" in *channel_loop*) \
+		grep -q '"channel_loop\.' $(MISMATCH_CONFIG) || \
+			echo "channel_loop has no sample rows in $(MISMATCH_CONFIG)" >>$(MISMATCH_OUT)/failed;; \
+	esac; \
+	echo; echo "Rows missed on mismatch samples:"; \
+	grep -h '^row .*, missed' $(MISMATCH_OUT)/*.log; \
+	if [ -s $(MISMATCH_OUT)/failed ]; then \
+		echo "Binding row missed or bench failed:"; cat $(MISMATCH_OUT)/failed; exit 1; \
+	fi
 
 # TESTS
 $(VENV)/ok:

@@ -106,7 +106,8 @@ The project needs:
 |---|---|
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
-| `make crossings` | every bench at fast with 1.7 V and at slow at 85 C; fails at the end if a row was missed |
+| `make crossings` | every bench at each of the five crossings (sweeps/crossings.toml), one at a time; lists the missed rows and fails at the end if a binding row was missed |
+| `make mismatch` | filter_thd, opamp_loop, opamp_step and power (and channel_loop once its deck exists) on 30 samples at slow, offset on 300 samples at each corner (sweeps/mismatch.toml); fails at the end if a sample missed a binding row |
 | `make test` | the open items, `signoff run` on every configuration in signoff/, and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
