@@ -1,10 +1,10 @@
+import os
 import sys
 
 import klayout.lay as lay
 
-import os
-
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
 def render(gds, png, width=1000, height=1400):
