@@ -103,3 +103,19 @@ The first vbp copy under the NMOS stack was 50/1, five times the line's device. 
 ## Loop margin of the channel a full turn high
 
 The first channel_loop run at fast printed a phase margin of 428.9 degrees at Vcm 1.55 V, through the loop-margin script as it then was. With the feedback opened at inn, the network still returns out to inp through C1. Over the band of the filter that positive feedback outweighs the op-amp's own, so the phase of T rises from 0 through +180 degrees before crossover, and the unwrapping kept the whole turn. The script now takes whole turns off a margin above 180 degrees and refuses one below -180 degrees. The same records then give 68.9 degrees.
+
+## Device cell against the two DRC decks
+
+The first MOS cell put its dummy gates' poly contacts 0.19 um above the diffusion and the second gate strap 0.65 um above it. Magic refused the PMOS dummies (poly contact to P-diffusion under 0.235 um, licon.9 with psdm.5a) and KLayout the nitride openings of the dummy contacts and the strap (npc.2, 0.17 against 0.27 um). The dummy contacts now sit 0.24 um above the diffusion, the upper strap 0.8 um above it when a row has dummies, and the lower strap 0.16 um below it. With that, an NMOS and a PMOS row, a MIM and a res_high_po passed both decks and LVS before the core was placed.
+
+## Latch-up distance in the top-source rows
+
+The first drawing of the core had one body tap at the right end of each row. The top sources are 100 fingers of 20 um at L = 2.6 um over three rows of about 110 um, so Magic found 132 spots of P-diffusion more than 15 um from an N-tap (LU.3). Each top-source row now has an N-tap after the diode and after every four finger pairs, and the long cascode and mirror rows have one between their halves. The farthest P-diffusion is now about 12 um from a tap.
+
+## Metal 3 beside the MIM plates
+
+Trunks ended 0.9 um from the MIM row, and single-row trunks for ports were 0.4 um long. KLayout then found met3 within 1.2 um of a bottom plate (capm.2b), Magic within 1.34 um of a capm (capm.11), and both found met3 under its minimum area (m3.6). The MIM stubs now land 1.7 um from the plates and every trunk is at least 1 um long. The two degeneration resistors first stood 1 um apart, against an rpm spacing of 0.84 um on top of the 0.2 um rpm overlap of each, and now stand 1.3 um apart with 1.3 um to their neighbours.
+
+## THD of the drawn core
+
+The first extraction of the core lost 2 to 3.4 dB of THD against the schematic (-57.6, -56.15 and -59.8 dBc at tt, slow and fast against -59.5 at slow on the schematic, `signoff sim signoff/kowhai.toml filter_thd --corner CORNER`). Runs on a copy of the slow extraction with groups of wiring capacitors removed put most of it on the zener's control node zg: removing every wiring capacitor gave -58.5 dBc, removing only those on zg -57.8, and those on inp and inn, the folding nodes, gp and gn or out each gave 0.1 to 0.5 dB. The zg net ran from the MIM row at the top of the core to the mirror in the bottom rows and carried 76 fF beside the 0.13 pF of xcz, which slows the zener at 1 MHz. The MIM row now lies below the device rows, which took zg to 64 fF.
