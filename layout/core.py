@@ -31,7 +31,7 @@ def interleaved(source, order, gates, drains):
     return pattern
 
 
-def centroid(outer, source, first, second):
+def centroid(source, first, second):
     """One row of a common-centroid pair: first, second, second, first, drains outside.
 
     first and second are (gate, drain); the middle drain is shared by second.
@@ -52,15 +52,15 @@ def input_rows():
     ppair_b = ("inn@in.xmp2", "outp2"), ("inp@in.xmp1", "outp1")
     nmos = {
         "tail": Mos("n", 0.35, 7.1, units("vss", "vbtn@in.xmtn", ["ntail"], 1)),
-        "pair_a": Mos("n", 1.25, 3.125, centroid(None, "ntail", *pair_a), lvt=True),
-        "pair_b": Mos("n", 1.25, 3.125, centroid(None, "ntail", *pair_b), lvt=True),
+        "pair_a": Mos("n", 1.25, 3.125, centroid("ntail", *pair_a), lvt=True),
+        "pair_b": Mos("n", 1.25, 3.125, centroid("ntail", *pair_b), lvt=True),
         "replica": Mos("n", 1.25, 3.125, units("ntail", "rep@in.xmrn", ["rep"], 2), lvt=True),
         "mirror": Mos("n", 1.25, 3.125, ["ntail", "rep@in.xmm", "zg"], lvt=True),
     }
     pmos = {
         "tail": Mos("p", 0.35, 14.5, units("vdd", "vbtp@in.xmtp", ["ptail"], 4)),
-        "pair_a": Mos("p", 0.77, 11.5, centroid(None, "ptail", *ppair_a), lvt=True, body="ptail"),
-        "pair_b": Mos("p", 0.77, 11.5, centroid(None, "ptail", *ppair_b), lvt=True, body="ptail"),
+        "pair_a": Mos("p", 0.77, 11.5, centroid("ptail", *ppair_a), lvt=True, body="ptail"),
+        "pair_b": Mos("p", 0.77, 11.5, centroid("ptail", *ppair_b), lvt=True, body="ptail"),
         "replica": Mos("p", 0.77, 11.5, units("ptail", "rep@in.xmrp", ["rep"], 2), lvt=True,
                        body="ptail"),
         "control": Mos("p", 0.5, 10, units("ptail", "zg@in.xmc", ["ntail"], 1), lvt=True,
