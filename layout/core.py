@@ -3,8 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import (Canvas, Channel, Mim, Mos, Resistor, Strip, TRUNK_PITCH, TRUNK_W, junctions,
-                  snap, via2, via3)
+from draw import (Canvas, Channel, Mim, Mos, Resistor, Strip, TRUNK_PITCH, TRUNK_W, gate_widths,
+                  junctions, snap, via2, via3)
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "vbp", "vbpc", "vbn", "vbnc", "vbtp", "vbtn"]
 ROW_GAP = 1200
@@ -349,4 +349,17 @@ def junction_table():
                     value = entry.setdefault(net, [0.0, 0.0])
                     value[0] += area
                     value[1] += perimeter
+    return total
+
+
+def gate_table():
+    """Total drawn gate width and the length of every instance, summed over its rows."""
+    total = {}
+    for units in floorplan():
+        for unit in units:
+            if not isinstance(unit, Mos):
+                continue
+            for instance, (width, length) in gate_widths(unit).items():
+                drawn, _ = total.get(instance, (0.0, length))
+                total[instance] = (drawn + width, length)
     return total

@@ -1,4 +1,7 @@
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:  # the geometry and junction tables need no layout database
+    db = None
 
 # GDS LAYERS
 LAYERS = {
@@ -379,4 +382,17 @@ def junctions(mos):
                 entry = terminals.setdefault(island[side], [0.0, 0.0])
                 entry[0] += share * SD / 1000 * W
                 entry[1] += share * 2 * (SD / 1000 + W)
+    return result
+
+
+def gate_widths(mos):
+    """Total gate width and the length of each instance in um: {instance: (width, length)}."""
+    result = {}
+    for island in mos.islands:
+        for gate in island[1::2]:
+            if gate == "dummy":
+                continue
+            instance = gate.split("@")[1] if "@" in gate else gate
+            width, _ = result.get(instance, (0.0, 0.0))
+            result[instance] = (width + mos.width / 1000, mos.length / 1000)
     return result

@@ -6,14 +6,14 @@
 * tail is steered into the other side, so the top must exceed the sum of both tails to keep the
 * output branch conducting through a full-scale step.
 * Long devices at the density that the 0.25 V of headroom allows, for matching.
-xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=145 pd=1014 ps=1014
-xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=145 pd=1014 ps=1014
+xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=182.7 pd=1014 ps=1278
+xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=179.8 pd=1014 ps=1258
 
 * TOP SOURCE REFERENCE
 * The top sources hang about 30 pF of gate on their line, so they get a 40 uA diode of their own
 * instead of the 10 uA vbp line, which would slow the start-up.
 xmqs vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=2.378 as=4.756 pd=16.98 ps=33.96
-xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2.6 ad=17.4 as=17.4 pd=121.7 ps=121.7
+xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2.6 ad=17.4 as=26.1 pd=121.7 ps=182.6
 
 * TOP CASCODES
 * Kept narrow because their drain capacitance on gp and gn costs phase margin.
