@@ -5,15 +5,24 @@ BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm z
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS     := build/layout/kowhai_core.gds
+EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 
-.PHONY: all channel corners crossings test unit signoff pending layout clean
+.PHONY: all channel corners crossings test unit signoff pending layout extract wiring clean
 
 all: channel
 
 # LAYOUT
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
+
+# EXTRACTION
+extract: layout
+	signoff extract signoff/core.toml kowhai_core
+
+# The input stage's benches take their wiring from this committed list; run after a layout change.
+wiring: extract
+	$(PYTHON) scripts/input_wiring.py $(EXTRACTED) --output benches/input_wiring.spice
 
 # CHANNEL AT ONE CORNER
 channel: layout

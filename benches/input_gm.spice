@@ -10,6 +10,9 @@ xbias vdd 0 ibias vbp vbpc vbn vbnc vbtp vbtn kowhai_bias
 * Zener loop closed as in kowhai_core
 xin vdd 0 inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zg zg kowhai_input
 
+* WIRING
+.include $ROOT/benches/input_wiring.spice
+
 * INPUTS
 vcm cm 0 dc {vdd/2} ac 0
 vdp sp cm dc 0 ac 1

@@ -9,6 +9,12 @@ xbias vdd 0 ibias vbp vbpc vbn vbnc vbtp vbtn kowhai_bias
 * INPUT STAGE
 xin vdd 0 inp inn vbp vbtp vbtn outn1 outn2 outp1 outp2 zd zg kowhai_input
 
+* WIRING
+* The drawn net zg joins zd and zg. Its wiring goes on zg, the control gate's side, under the name that
+* the extraction gives it, so one list serves both benches; the combined injections read the margin
+* within 0.1 degree of the same wiring placed on zd.
+.include $ROOT/benches/input_wiring.spice
+
 * LOOP BREAK
 * zd is a high-impedance node and the gate on zg loads it, so a voltage injection alone reads the
 * phase margin 11 to 17 degrees high near crossover. A second run injects current at zd, and the two
