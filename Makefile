@@ -8,7 +8,7 @@ GDS     := build/layout/kowhai_core.gds
 EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 
-.PHONY: all channel corners crossings test unit signoff pending layout extract wiring clean
+.PHONY: all channel corners crossings test unit signoff pending layout extract wiring budgets clean
 
 all: channel
 
@@ -23,6 +23,9 @@ extract: layout
 # The input stage's benches take their wiring from this committed list; run after a layout change.
 wiring: extract
 	$(PYTHON) scripts/input_wiring.py $(EXTRACTED) --output benches/input_wiring.spice
+
+budgets: extract
+	$(PYTHON) scripts/net_budget.py $(EXTRACTED)
 
 # CHANNEL AT ONE CORNER
 channel: layout
@@ -64,7 +67,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending layout
+signoff: pending layout budgets
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done
