@@ -1,7 +1,7 @@
 CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
-BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
+BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step opamp_bias input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS     := build/layout/kowhai_core.gds

@@ -10,8 +10,6 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .options reltol=1e-4
 .save v(out) v(xamp.xcore.outn1) v(xamp.xcore.outp1)
-.save @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
-.save @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 tran 0.02n 420n 0 0.05n
@@ -24,23 +22,6 @@ set wr_vecnames
 wrdata step_record.txt v(out)
 shell python3 $ROOT/scripts/settle.py step_record.txt --signal "v(out)" --edge 20.5e-9 219e-9 --edge 220.5e-9 419e-9 --band 1e-3 --final 19e-9 --name settle_ns
 
-* SUMMING BRANCHES
-let branch_a = @m.xamp.xcore.xsum.xmp3.msky130_fd_pr__pfet_01v8[id]
-let branch_b = @m.xamp.xcore.xsum.xmp4.msky130_fd_pr__pfet_01v8[id]
-let branch_c = @m.xamp.xcore.xsum.xmn3.msky130_fd_pr__nfet_01v8_lvt[id]
-let branch_d = @m.xamp.xcore.xsum.xmn4.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran min_a min branch_a from=15n to=419n
-meas tran min_b min branch_b from=15n to=419n
-meas tran min_c min branch_c from=15n to=419n
-meas tran min_d min branch_d from=15n to=419n
-* The least current is taken from one pointwise minimum of all four, so that a cascode missing
-* from the netlist leaves branch_min_ua undefined instead of quietly dropping out of the result.
-let branch_ab = (branch_a + branch_b - abs(branch_a - branch_b))/2
-let branch_cd = (branch_c + branch_d - abs(branch_c - branch_d))/2
-let branch_low = (branch_ab + branch_cd - abs(branch_ab - branch_cd))/2
-meas tran branch_min min branch_low from=15n to=419n
-let branch_min_ua = 1e6*branch_min
-
 * MILLER NODE EXCURSIONS
 meas tran cmp_rest find v(xamp.xcore.outn1) at=19n
 meas tran cmn_rest find v(xamp.xcore.outp1) at=19n
@@ -51,6 +32,6 @@ meas tran cmn_peak max cmn_shift from=19n to=419n
 let cmp_excursion_mv = cmp_peak*1e3
 let cmn_excursion_mv = cmn_peak*1e3
 
-print branch_min_ua cmp_excursion_mv cmn_excursion_mv
+print cmp_excursion_mv cmn_excursion_mv
 .endc
 .end
