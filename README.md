@@ -82,17 +82,22 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | filter_noise | channel .noise from 10 kHz to 10 MHz, with the shares of the network, the source and the op-amp | noise_uvrms |
 | opamp_loop | follower loop into 3 pF, opened by a series source at inn, Vcm from 0.35 V to vdd - 0.35 V in 50 mV steps; worst point | ugf_mhz, pm_deg |
 | channel_loop | the same loop inside the channel, with kowhai_rc in place and the input driven through Rs; worst point | ugf_mhz, pm_deg |
-| opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; least summing-branch current and Miller node excursions | settle_ns |
-| input_gm | bias and input stage, folding nodes held; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
-| zener_loop | bias and input stage, zener loop opened between zd and zg by voltage and current injection; vdd/2 and both edges of the zener's range | pm_deg |
+| opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; Miller node excursions | settle_ns |
+| opamp_bias | op-amp wired from the bias block and the three core blocks' own files, as a follower into 3 pF; operating point at vdd/2, then the step of opamp_step | iq_out_ua, stack_source_margin_v, stack_sink_margin_v, branch_min_ua |
+| input_gm | bias and input stage with its extracted wiring, folding nodes held; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
+| zener_loop | bias and input stage with its extracted wiring, zener loop opened between zd and zg by voltage and current injection; vdd/2 and both edges of the zener's range | pm_deg |
 | offset | follower at Vcm 0.2 V, vdd/2 and vdd - 0.2 V, one mismatch sample a run | vos_low_mv, vos_mid_mv, vos_high_mv |
-| power | channel idle at vdd/2, supply current averaged over 1 us; output quiescent current and Vds - Vdsat of the output stage's stack source and sink | power_mw, iq_out_ua, stack_source_margin_v, stack_sink_margin_v |
+| power | channel idle at vdd/2, supply current averaged over 1 us | power_mw |
 | channel_tran | supply ramp, then 1 MHz and 20 MHz tones of 0.3 Vpp each at vdd/2 | pass_db, reject_db, startup_us |
 | sar_kick | channel at 1.35 V switched onto a 3 pF capacitor precharged to 0.35 V through transmission gates; vout and the sampled node against a 1 mV band | settle_ns |
 | powerup_late_bias | supply ramp over 1 us, bias current 2 us later; time from the bias reaching 90 % to vout within 10 mV of its input | startup_us |
 | powerup_slow_supply | supply, bias current and input level ramped together over 100 us; time from the supply reaching 90 % to vout within 10 mV of its input, 0 if it already follows | startup_us |
 
 THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. These scripts use the Python standard library only and are tested in tests/.
+
+Every bench that holds kowhai_core simulates its extraction, in which Magic renumbers the devices, so a bench on the core probes nets only. Device figures of the core (the output stage's quiescent current and stack margins, the summing branch currents) come from opamp_bias, which stays on the schematic.
+
+input_gm and zener_loop hold the input stage alone, from its own file, because zd and zg are one net in the drawn core. They include benches/input_wiring.spice, the wiring capacitance of the input stage's nets in the extraction, written by scripts/input_wiring.py. A capacitor between two nets of the input stage stays between the bench's nodes of those nets, and one to any other net (supplies, bias lines, the rest of the core) goes to ground. The list is committed, so it must be made again with `make wiring` after a layout change. `make budgets` runs scripts/net_budget.py, which prints from the extraction the wiring capacitance of each net budgeted in kowhai-drive architecture (Layout of the core), beside its budget, and the junction area that the drawn fingers add to the schematic's. A net over budget is printed as over and does not fail the target. Both scripts use the standard library and are tested in tests/ on small netlists.
 
 ## Use
 
@@ -107,7 +112,9 @@ The project needs:
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
 | `make crossings` | every bench at fast with 1.7 V and at slow at 85 C; fails at the end if a row was missed |
-| `make test` | the open items, `signoff run` on every configuration in signoff/, and the unit tests |
+| `make wiring` | extraction of the core, then the input stage's wiring list benches/input_wiring.spice |
+| `make budgets` | extraction of the core, then the capacitance budget table |
+| `make test` | the open items, the layout, the budget table, `signoff run` on every configuration in signoff/, and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
 

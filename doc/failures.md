@@ -103,3 +103,7 @@ The first vbp copy under the NMOS stack was 50/1, five times the line's device. 
 ## Loop margin of the channel a full turn high
 
 The first channel_loop run at fast printed a phase margin of 428.9 degrees at Vcm 1.55 V, through the loop-margin script as it then was. With the feedback opened at inn, the network still returns out to inp through C1. Over the band of the filter that positive feedback outweighs the op-amp's own, so the phase of T rises from 0 through +180 degrees before crossover, and the unwrapping kept the whole turn. The script now takes whole turns off a margin above 180 degrees and refuses one below -180 degrees. The same records then give 68.9 degrees.
+
+## Device probes lost on the extracted core
+
+Once kowhai_core was simulated from its extraction, power and opamp_step stopped with "no such vector" for the output quiescent current, the stack margins and the summing branch currents, so the rows power, settling, stack_source_margin and stack_sink_margin were not measured. Magic renumbers the devices of the flat netlist, so a probe such as @m.xch.xamp.xcore.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[id] names nothing there. The device figures moved to a new bench, opamp_bias, which wires the bias block and the core's three blocks from their own files as kowhai_core wires them, so it stays on the schematic and keeps the device names. power and opamp_step probe nets only and run on the extraction. On the schematic, opamp_bias gives the figures that the old benches gave there: at tt 532.3 uA quiescent, stack margins of 0.285 and 0.602 V, and a least branch current of 140.0 uA (`signoff sim signoff/kowhai.toml opamp_bias --corner tt`, against `signoff sim signoff/kowhai.toml opamp_step --corner tt --schematic` and the same for power before the change).
