@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1, R2 and R8 of that review are repaired in the schematic and its benches (the last three rows). The last two columns name the run that covers each finding and what that run shows on the schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named, and every figure is from the schematic, since the core is not drawn yet.
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1, R2, R6, R7 and R8 of that review are repaired in the schematic, its benches and the scripts that read the extraction (the last five rows). The last two columns name the run that covers each finding and what that run shows on the schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named. Figures from before the core was drawn are from the schematic with estimated wire loads. Rows 6, R1, R6, R7 and R8 were brought to the drawn core, and each of their figures says whether it comes from the schematic or the extraction.
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
 
@@ -49,8 +49,8 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - A folding source smaller than the tail that can be steered into it leaves a branch without current while slewing, and the Miller nodes kick the output.
      - serious
      - The first circuit still starved a branch (1.0 uA at tt). The top sources now carry 340 uA each against tails of about 115 uA.
-     - opamp_step (branch_min_ua, cmp and cmn excursions)
-     - Least branch current 111, 98 and 156 uA. Miller node excursions under 100 mV. Settling 12.9, 18.4 and 10.2 ns.
+     - opamp_bias (branch_min_ua, cmp and cmn excursions, schematic), opamp_step (settling and the excursions, extracted core)
+     - Least branch current 140.0, 117.0 and 180.1 uA, Miller node excursions 82 to 86 mV on the schematic (``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``). On the extracted core the excursions are 107 and 121 mV at tt, 87 and 110 mV at slow, 99 and 106 mV at fast, and settling takes 14.7, 20.2 and 10.9 ns (``signoff sim signoff/kowhai.toml opamp_step --corner CORNER``).
    * - 7
      - The model took C from kowhai_rc alone, missing the op-amp input capacitance and Rs, which put its f3dB 14 to 27 % high.
      - serious
@@ -91,19 +91,31 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - The output stage had its own Vgs-over-R stack reference with a start-up circuit, so its quiescent current followed res_high_po and a threshold (0.33, 0.53 and 0.81 mA at slow, tt and fast) and the second self-biased loop was started only by the 1 us supply ramp of channel_tran.
      - serious
      - The reference, its resistor, capacitor and start-up devices are removed. The NMOS stack takes 55 uA from a pfet_01v8 copy of vbp (55/1, the line's 10/1 per 10 uA), which carries 50.6 uA at tt at its lower Vsd. The PMOS stack's sink still copies the NMOS stack. kowhai_output has the ports vdd vss vbp gp gn cmp cmn out.
-     - power (iq_out_ua, power_mw) at every corner, powerup_late_bias and powerup_slow_supply at every corner (project rows startup_late_bias and startup_slow_supply, at most 5 us)
-     - Output quiescent current 541, 404 and 737 uA (tt, slow, fast), supply power 2.90 mW at tt. With the bias current arriving 2 us after the supply, vout is within 10 mV of its input 0.56, 0.65 and 0.38 us after the bias reaches 90 %. On a 100 us supply ramp the output already follows its input within 10 mV from 55.9, 63.5 and 46.0 us (supply at 1.01, 1.08 and 0.87 V), before the 90 % point, so the row reads 0. Every other binding row holds at every corner.
+     - opamp_bias (iq_out_ua) and power (power_mw) at every corner, powerup_late_bias and powerup_slow_supply at every corner (project rows startup_late_bias and startup_slow_supply, at most 5 us)
+     - Output quiescent current 532.3, 396.9 and 727.0 uA (tt, slow, fast, schematic, ``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``), supply power 2.90 mW at tt. With the bias current arriving 2 us after the supply, vout is within 10 mV of its input 0.56, 0.65 and 0.38 us after the bias reaches 90 %. On a 100 us supply ramp the output already follows its input within 10 mV from 55.9, 63.5 and 46.0 us (supply at 1.01, 1.08 and 0.87 V), before the 90 % point, so the row reads 0. Every other binding row holds at every corner.
    * - R2
      - scripts/loop_margin.py unwrapped the phase from the lowest frequency and kept a whole turn when the loop was measured inside the channel, where the network's positive feedback through C1 lifts the phase through +180 degrees before crossover. It printed 428.9 degrees at fast.
      - serious
      - A margin above 180 degrees loses whole turns. One below -180 degrees is refused, because adding a turn would make a loop that lost more than half a turn pass. channel_loop measures the op-amp's loop with kowhai_rc in place and has project rows channel_ugf (at least 50 MHz) and channel_pm (at least 55 degrees).
      - tests/test_loop_margin.py on tests/cases/loop_record_full_turn.txt, ``make unit``; channel_loop at every corner
      - The test record (a 62 MHz integrator behind two all-pass sections at 5.7 MHz) reads 68.99 degrees, which the script before the fix read as 428.98. channel_loop gives a least UGF of 65.3, 62.8 and 60.5 MHz and a worst phase margin of 69.0, 67.7 and 68.9 degrees, against 77.8, 72.9 and 77.3 MHz for the bare follower.
+   * - R6
+     - input_gm and zener_loop hold the input stage from its own file, because zd and zg are one net in the drawn core. Once the wire estimates left that file, gm, the zener loop and the switched input capacitance ran with no wiring at all, although the ptail n-well alone was estimated at about 60 fF.
+     - serious
+     - scripts/input_wiring.py writes the wiring capacitance of the input stage's nets in the extraction into benches/input_wiring.spice, which both benches include. A capacitor between two nets of the input stage stays between them, and one to any other net goes to ground. The drawn net zg carries zd and zg, and its wiring is placed on zg, the control gate's side. The combined injections read the zener margin within 0.1 degree of the same wiring placed on zd.
+     - input_gm and zener_loop at every corner; tests/test_input_wiring.py, ``make unit``; ``make wiring`` after a layout change
+     - The input stage's nets carry 1127 fF of wiring in all, most of it on the folding nodes, and 135 fF on ptail. The switched input capacitance is 70.4, 62.7 and 76.8 fF peak to peak (tt, slow, fast) against 80 fF, up from 65.2, 57.6 and 71.7 fF without wiring. The zener's phase margin is 91.4, 91.4 and 91.5 degrees, and its crossover falls from 23.2 to 25.3 MHz without wiring to 16.6 to 17.3 MHz. Each is from ``signoff sim signoff/kowhai.toml BENCH --corner CORNER`` on the schematic input stage with the extracted wiring.
+   * - R7
+     - The first wiring budgets could not be met as defined, because Magic counts each source or drain strip's coupling to its own gate as wiring (about 0.1 fF per um of width), and a wide device brings its own share.
+     - serious
+     - The budgets hold the added capacitance, which is Magic's wiring capacitance on a net because the schematic's junction areas follow the drawn fingers, and ptail and ntail have budgets of their own. scripts/net_budget.py prints each budgeted net's wiring capacitance from the extraction beside its budget, and the net's drawn ad and as against the schematic's.
+     - ``make budgets``, which ``make test`` runs before ``signoff run``; tests/test_net_budget.py, ``make unit``
+     - On this layout 10 of the 12 nets are over budget: gp 102, gn 117, outn1 321, outp1 206, outn2 253, inp 40, inn 42, ptail 135, zg 76 and out 136 fF. outp2 (133 fF) and ntail (44 fF) are within. The junction areas agree on every budgeted net except the folding nodes, where the dummy fingers at the ends of the input pairs' rows add 5.9 um2 on outn1 and outn2 and 21.7 um2 on outp1 and outp2 that the schematic does not carry. The bottom mirror's dummies add 31.3 and 30.0 um2 on its degeneration nodes.
    * - R8
      - A sink for the PMOS stack copied from vbn was expected to sit at the edge of triode at slow, and the new vbp copy under the NMOS stack has only the room that two lvt diodes leave below vdd.
      - serious
-     - Only the NMOS stack is fed from vbp. The PMOS stack's sink stays an lvt copy of xmnd1. The power bench prints Vds - Vdsat of both, and project rows stack_source_margin and stack_sink_margin hold them above 0 at every corner.
-     - power at every corner and at the crossings (``make crossings``)
-     - Source 0.285, 0.118 and 0.464 V, sink 0.601, 0.284 and 0.973 V (tt, slow, fast). At fast with 1.7 V they are 0.270 and 0.791 V, at slow and 85 C 0.151 and 0.463 V. The PMOS stack leaves the sink's drain at 0.39 V at slow, and an nfet_01v8 copy of vbn tried there kept 0.21 V, so the lvt copy is kept for its larger margin and because it ties the two stack currents together.
+     - Only the NMOS stack is fed from vbp. The PMOS stack's sink stays an lvt copy of xmnd1. opamp_bias prints Vds - Vdsat of both at the follower's operating point at vdd/2, on the schematic, and project rows stack_source_margin and stack_sink_margin hold them above 0 at every corner.
+     - opamp_bias at every corner and at the crossings (``make crossings``)
+     - Source 0.285, 0.118 and 0.464 V, sink 0.602, 0.285 and 0.974 V (tt, slow, fast, ``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``). At fast with 1.7 V they are 0.270 and 0.792 V, at slow and 85 C 0.151 and 0.464 V (``signoff sim signoff/kowhai.toml opamp_bias --corner fast --at vdd=1.7`` and ``--corner slow --at temp=85``). The PMOS stack leaves the sink's drain at 0.39 V at slow, and an nfet_01v8 copy of vbn tried there kept 0.21 V, so the lvt copy is kept for its larger margin and because it ties the two stack currents together.
 
 The runs that showed findings 2 and 6 on the first circuit, and the failures met while R1 and R2 were repaired, are described in doc/failures.md. The figures of R1, R2 and R8 come from ``signoff run signoff/kowhai.toml``, except the crossings (``make crossings``) and the figures of the first circuit's stack reference, which came from an operating point of the power bench's circuit before the change.
