@@ -1,7 +1,7 @@
 CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
-BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
+BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step opamp_bias input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
 CROSSINGS := slow_hot fast_cold fast_low slow_rclow fast_rchigh
 CROSS_CONFIG := sweeps/crossings.toml
 CROSS_OUT := build/crossings
@@ -11,15 +11,27 @@ MISMATCH_OUT := build/mismatch
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS     := build/layout/kowhai_core.gds
+EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 
-.PHONY: all channel corners crossings mismatch test unit signoff pending layout clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending layout extract wiring budgets clean
 
 all: channel
 
 # LAYOUT
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
+
+# EXTRACTION
+extract: layout
+	signoff extract signoff/core.toml kowhai_core
+
+# The input stage's benches take their wiring from this committed list; run after a layout change.
+wiring: extract
+	$(PYTHON) scripts/input_wiring.py $(EXTRACTED) --output benches/input_wiring.spice
+
+budgets: extract
+	$(PYTHON) scripts/net_budget.py $(EXTRACTED)
 
 # CHANNEL AT ONE CORNER
 channel: layout
@@ -98,7 +110,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending layout
+signoff: pending layout budgets
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done

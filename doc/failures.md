@@ -119,3 +119,7 @@ Trunks ended 0.9 um from the MIM row, and single-row trunks for ports were 0.4 u
 ## THD of the drawn core
 
 The first extraction of the core lost 2 to 3.4 dB of THD against the schematic (-57.6, -56.15 and -59.8 dBc at tt, slow and fast against -59.5 at slow on the schematic, `signoff sim signoff/kowhai.toml filter_thd --corner CORNER`). Runs on a copy of the slow extraction with groups of wiring capacitors removed put most of it on the zener's control node zg: removing every wiring capacitor gave -58.5 dBc, removing only those on zg -57.8, and those on inp and inn, the folding nodes, gp and gn or out each gave 0.1 to 0.5 dB. The zg net ran from the MIM row at the top of the core to the mirror in the bottom rows and carried 76 fF beside the 0.13 pF of xcz, which slows the zener at 1 MHz. The MIM row now lies below the device rows, which took zg to 64 fF.
+
+## Device probes lost on the extracted core
+
+Once kowhai_core was simulated from its extraction, power and opamp_step stopped with "no such vector" for the output quiescent current, the stack margins and the summing branch currents, so the rows power, settling, stack_source_margin and stack_sink_margin were not measured. Magic renumbers the devices of the flat netlist, so a probe such as @m.xch.xamp.xcore.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[id] names nothing there. The device figures moved to a new bench, opamp_bias, which wires the bias block and the core's three blocks from their own files as kowhai_core wires them, so it stays on the schematic and keeps the device names. power and opamp_step probe nets only and run on the extraction. On the schematic, opamp_bias gives the figures that the old benches gave there: at tt 532.3 uA quiescent, stack margins of 0.285 and 0.602 V, and a least branch current of 140.0 uA (`signoff sim signoff/kowhai.toml opamp_bias --corner tt`, against `signoff sim signoff/kowhai.toml opamp_step --corner tt --schematic` and the same for power before the change).
