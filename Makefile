@@ -14,7 +14,7 @@ GDS     := build/layout/kowhai_core.gds
 EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 
-.PHONY: all channel corners crossings mismatch test unit signoff pending layout extract wiring budgets clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending layout extract wiring wiring-check budgets clean
 
 all: channel
 
@@ -29,6 +29,12 @@ extract: layout
 # The input stage's benches take their wiring from this committed list; run after a layout change.
 wiring: extract
 	$(PYTHON) scripts/input_wiring.py $(EXTRACTED) --output benches/input_wiring.spice
+
+# The committed list must still be the one that the current drawing gives.
+wiring-check: extract
+	$(PYTHON) scripts/input_wiring.py $(EXTRACTED) --output build/input_wiring.spice
+	@diff -q benches/input_wiring.spice build/input_wiring.spice >/dev/null || \
+		{ echo "benches/input_wiring.spice is not the wiring of the current layout; run make wiring"; exit 1; }
 
 budgets: extract
 	$(PYTHON) scripts/net_budget.py $(EXTRACTED)
@@ -110,7 +116,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending layout budgets
+signoff: pending layout wiring-check budgets
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done
