@@ -149,8 +149,8 @@ def floorplan():
     tops = top_source_rows()
     return [
         [inn["pair_a"], inn["replica"], inn["mirror"], inn["tail"], sumn["top_bias"],
-         sumn["float_sink"], sumn["mirror"], ("sb1", Resistor(5.73, 7.0), "vss"),
-         ("sb2", Resistor(5.73, 7.0), "vss"), outn["pair"], outn["stack"]],
+         sumn["float_sink"], sumn["mirror"], ("sb1", Resistor(20, 27.6), "vss"),
+         ("sb2", Resistor(20, 27.6), "vss"), outn["pair"], outn["stack"]],
         [inn["pair_b"], inn["replica"], inn["mirror"], sumn["float_n1"], sumn["float_n2"],
          sumn["float_source"], sumn["cascode_a"], sumn["cascode_b"], outn["control"],
          outn["stack_top"]],

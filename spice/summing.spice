@@ -34,8 +34,8 @@ xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=34.8 as=40.6 
 * while the small gate area keeps the mirror pole clear of the crossover.
 xmn1 outp2 fb sb1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
 xmn2 outp1 fb sb2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
-xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=5.73 l=7
-xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=5.73 l=7
+xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
+xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 
 * FLOATING SOURCE BIAS
 * 10 uA stacks from vbp and vbn, two lvt diodes each, which set the gates of xmpf and xmnf.

@@ -123,3 +123,7 @@ The first extraction of the core lost 2 to 3.4 dB of THD against the schematic (
 ## Device probes lost on the extracted core
 
 Once kowhai_core was simulated from its extraction, power and opamp_step stopped with "no such vector" for the output quiescent current, the stack margins and the summing branch currents, so the rows power, settling, stack_source_margin and stack_sink_margin were not measured. Magic renumbers the devices of the flat netlist, so a probe such as @m.xch.xamp.xcore.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[id] names nothing there. The device figures moved to a new bench, opamp_bias, which wires the bias block and the core's three blocks from their own files as kowhai_core wires them, so it stays on the schematic and keeps the device names. power and opamp_step probe nets only and run on the extraction. On the schematic, opamp_bias gives the figures that the old benches gave there: at tt 532.3 uA quiescent, stack margins of 0.285 and 0.602 V, and a least branch current of 140.0 uA (`signoff sim signoff/kowhai.toml opamp_bias --corner tt`, against `signoff sim signoff/kowhai.toml opamp_step --corner tt --schematic` and the same for power before the change).
+
+## Degeneration resistors cut to a drawable size
+
+To keep the bottom mirror's row short, its two 470 ohm degeneration resistors were first drawn as 5.73/7 um instead of 20/27.6 um, which keeps the resistance (469 ohm at tt with the heads) but not the area. The offset sigma then rose from 3.22, 2.82 and 2.85 mV to 4.72, 4.19 and 3.60 mV at 0.2 V, mid-supply and vdd - 0.2 V (300 samples at tt, `signoff sim signoff/kowhai.toml offset --corner tt --samples 300 --schematic`), and 4.69, 4.37 and 3.78 mV on the extraction. The mirror's current follows the resistors once degenerated, so their mismatch reaches the input through the low gm of one pair. Both resistors are drawn at 20/27.6 um again, side by side in the bottom row, and the schematic gives 3.22, 2.82 and 2.85 mV again.
