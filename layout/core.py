@@ -150,10 +150,10 @@ def floorplan():
     return [
         [inn["pair_a"], inn["replica"], inn["mirror"], inn["tail"], sumn["top_bias"],
          sumn["float_sink"], sumn["mirror"], ("sb1", Resistor(20, 27.6), "vss"),
-         ("sb2", Resistor(20, 27.6), "vss"), outn["pair"], outn["stack"]],
+         ("sb2", Resistor(20, 27.6), "vss")],
         [inn["pair_b"], inn["replica"], inn["mirror"], sumn["float_n1"], sumn["float_n2"],
          sumn["float_source"], sumn["cascode_a"], sumn["cascode_b"], outn["control"],
-         outn["stack_top"]],
+         outn["stack_top"], outn["stack"], outn["pair"]],
         [inp["pair_a"], inp["replica"], inp["control"], inp["clamp"], inp["reference"],
          sump["float_bias"], sump["float_p1"], sump["float_p2"], outp["stack_source"],
          outp["pair"], outp["stack"], outp["stack_top"], outp["control"]],
