@@ -10,8 +10,9 @@ xmp1 outn2 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=182.7 pd=1
 xmp2 outn1 vbq vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=2.6 ad=145 as=179.8 pd=1014 ps=1258
 
 * TOP SOURCE REFERENCE
-* The top sources hang about 30 pF of gate on their line, so they get a 40 uA diode of their own
-* instead of the 10 uA vbp line, which would slow the start-up.
+* The top sources hang about 30 pF of gate on their line, so they get a 41 uA diode of their own
+* instead of the 10 uA vbp line, which would slow the start-up. The diode is six of the sources'
+* own 20 um fingers, and 16.4/1 above it keeps the ratio at 340 uA.
 xmqs vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=2.378 as=4.756 pd=16.98 ps=33.96
 xmqd vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2.6 ad=17.4 as=26.1 pd=121.7 ps=182.6
 
@@ -34,6 +35,7 @@ xmn4 gn vbnc outp1 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 ad=34.8 as=40.6 
 * while the small gate area keeps the mirror pole clear of the crossover.
 xmn1 outp2 fb sb1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
 xmn2 outp1 fb sb2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=13.05 as=24.79 pd=92.9 ps=176.5
+* The resistors' area sets the mirror's share of the offset, so they stay at 20/27.6 um.
 xrb1 sb1 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=20 l=27.6
 
