@@ -165,7 +165,7 @@ def floorplan():
 MIMS = [  # name, width, length, top plate net, bottom plate net
     ("xcnf", 22, 22, "snf", "vss"),
     ("xcpf", 22, 22, "spf", "vdd"),
-    ("xcz", 8, 8, "zg", "vdd"),
+    ("xcz", 3, 3, "zg", "vdd"),
     ("xcc1", 15.8, 15.8, "out", "outn1"),
     ("xcc2", 15.8, 15.8, "out", "outp1"),
 ]
