@@ -37,8 +37,8 @@ xmref zd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.7
 * CONTROL
 * about 36 uA shunt at mid-rail at tt
 xmc ntail zg ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 18 fF. The drawn zg wiring and the control gate carry most of zd, and the loop keeps 86 degrees
-* at a 66 to 71 MHz crossover. The 0.13 pF first fitted let zg lag the input by about 50 ns at each
+* 18 fF. The drawn zg wiring and the control gate carry most of zd, and the loop keeps 89 degrees
+* at a 34 to 36 MHz crossover. The 0.13 pF first fitted let zg lag the input by about 50 ns at each
 * re-entry into the zener range, which cost 2.5 to 3 dB of THD on the extracted core.
 xcz zd vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
