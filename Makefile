@@ -14,13 +14,17 @@ GDS     := build/layout/kowhai_core.gds
 EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 
-.PHONY: all channel corners crossings mismatch test unit signoff pending layout extract wiring wiring-check budgets clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending layout layout-plot extract wiring wiring-check budgets clean
 
 all: channel
 
 # LAYOUT
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
+
+# The committed picture of the drawn core
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(GDS) doc/plots/core_layout.png
 
 # EXTRACTION
 extract: layout

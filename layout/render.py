@@ -7,7 +7,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def render(gds, png, width=1000, height=1400):
+def render(gds, png, width=600, height=1000):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
