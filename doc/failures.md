@@ -127,3 +127,21 @@ Once kowhai_core was simulated from its extraction, power and opamp_step stopped
 ## Degeneration resistors cut to a drawable size
 
 To keep the bottom mirror's row short, its two 470 ohm degeneration resistors were first drawn as 5.73/7 um instead of 20/27.6 um, which keeps the resistance (469 ohm at tt with the heads) but not the area. The offset sigma then rose from 3.22, 2.82 and 2.85 mV to 4.72, 4.19 and 3.60 mV at 0.2 V, mid-supply and vdd - 0.2 V (300 samples at tt, `signoff sim signoff/kowhai.toml offset --corner tt --samples 300 --schematic`), and 4.69, 4.37 and 3.78 mV on the extraction. The mirror's current follows the resistors once degenerated, so their mismatch reaches the input through the low gm of one pair. Both resistors are drawn at 20/27.6 um again, side by side in the bottom row, and the schematic gives 3.22, 2.82 and 2.85 mV again.
+
+## Zener capacitor sized for the schematic
+
+xcz was 0.13 pF, set for a 22 to 24 MHz crossover on the schematic with 5 fF of estimated wiring on zd and zg. The drawn zg net adds about 65 fF beside it, and with both the control gate lagged the input by about 50 ns at each re-entry into the zener range. On a copy of the slow extraction, xcz at 7, 6, 5 and 4 um squares gave -56.8, -57.5, -58.0 and -58.5 dBc against -56.15 dBc at 8 um. xcz is now 3 by 3 um (18 fF), and the wiring carries most of zd. The extracted core then gives -60.1, -59.2 and -62.9 dBc at tt, slow and fast (`signoff sim signoff/kowhai.toml filter_thd --corner CORNER`), and the zener loop with the input stage's extracted wiring keeps 89 degrees at a 34 to 36 MHz crossover.
+
+## THD over mismatch samples
+
+On the extracted core, 30 mismatch samples at slow (`signoff sim --corner slow sweeps/mismatch.toml filter_thd`) missed the -55 dBc row on many samples. The attempts:
+
+1. With the first zener capacitor, 19 of 30 samples missed, worst -49.6 dBc.
+2. With the 18 fF zener capacitor, 8 missed, worst -49.8 dBc, and the best sample gave -61.5 dBc.
+3. The tail lines of the bias block were single short diodes (1.4/0.35 and 8/0.35 um), whose mismatch moved each tail current by about 5 % a sigma and with it the split of gm between the pairs. Each line is now four parallel copies at 40 uA, which adds 60 uA of supply current (3.04 mW at tt). 4 samples still miss, worst -51.3 dBc.
+
+DC sweeps of the worst samples show what is left. The input offset moves from the PMOS pair's to the NMOS pair's across the zener edges that the 1.2 Vpp tone crosses at 1.7 V, by up to 6.6 mV over the swing, and the loop gain does not reduce it. The offset is untrimmed, so the remaining cure is larger pairs, which finding 1 of the design review holds back through the switched input capacitance. The case stays listed.
+
+## Miller capacitors against the hot crossings
+
+channel_ugf missed 50 MHz at slow_hot (46.8 MHz) and fast_rchigh (48.2 MHz) on the extracted core. Miller capacitors of 0.41 pF (14.4 um squares) in place of 0.5 pF, tried on a copy, gave 55.5 and 56.9 MHz there and 1.1 dB more THD, but the op-amp's phase margin fell to 58.9 degrees at slow and 52.6 degrees at slow_rclow, against 55 degrees. The capacitors stay at 0.5 pF and the two crossings stay listed.
