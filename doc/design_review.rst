@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1, R2, R6, R7 and R8 of that review are repaired in the schematic, its benches and the scripts that read the extraction (the last five rows). The last two columns name the run that covers each finding and what that run shows on the schematic. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named. Figures from before the core was drawn are from the schematic with estimated wire loads. Rows 6, R1, R6, R7 and R8 were brought to the drawn core, and each of their figures says whether it comes from the schematic or the extraction.
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1 to R8 of that review are repaired in the schematic, the drawn core, its benches and the scripts that read the extraction (the last eight rows). The last two columns name the run that covers each finding and what that run shows. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named. Figures from before the core was drawn are from the schematic with estimated wire loads. Rows 1 to 11 and S1 give the figures of the first circuit on its schematic. Rows R1 to R8 were brought to the drawn core, and each of their figures says whether it comes from the schematic or the extraction.
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
 
@@ -99,6 +99,24 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - A margin above 180 degrees loses whole turns. One below -180 degrees is refused, because adding a turn would make a loop that lost more than half a turn pass. channel_loop measures the op-amp's loop with kowhai_rc in place and has project rows channel_ugf (at least 50 MHz) and channel_pm (at least 55 degrees).
      - tests/test_loop_margin.py on tests/cases/loop_record_full_turn.txt, ``make unit``; channel_loop at every corner
      - The test record (a 62 MHz integrator behind two all-pass sections at 5.7 MHz) reads 68.99 degrees, which the script before the fix read as 428.98. channel_loop gives a least UGF of 65.3, 62.8 and 60.5 MHz and a worst phase margin of 69.0, 67.7 and 68.9 degrees, against 77.8, 72.9 and 77.3 MHz for the bare follower.
+   * - R3
+     - The crossings were incomplete. With fast transistors and low passives at 0 C the channel's f3dB read 6.33 MHz against 6.25 MHz, and the case was not listed.
+     - serious
+     - sweeps/crossings.toml adds the five crossings of the plan (slow_hot, fast_cold, fast_low, slow_rclow, fast_rchigh) as corners to signoff/kowhai.toml, and ``make crossings`` runs every bench once at each of them, outside CI. The results, misses too, are recorded in the note Crossings and mismatch, and each miss is an open item with its figure.
+     - ``make crossings``
+     - On the extracted core every binding row holds at every crossing except f3db at slow_hot, fast_cold, slow_rclow and fast_rchigh (3.70, 6.34, 6.43 and 3.64 MHz), which the untrimmed passives' spread over temperature sets, and channel_ugf at slow_hot and fast_rchigh (46.8 and 48.2 MHz against 50). THD is -56.6 dBc at worst (slow_hot), the phase margin 60.2 degrees at worst (slow_rclow), and the offset sigma on 30 samples 3.43 mV at worst.
+   * - R4
+     - Mismatch ran only on the offset rows at tt, though the class-AB loops, the zener replicas and the folding sources all depend on matching.
+     - serious
+     - sweeps/mismatch.toml holds THD, UGF and phase margin of the follower and of the loop inside the channel, settling and power to their rows on every one of 30 fixed-seed samples at slow, and ``make mismatch`` runs them with the offset bench on 300 samples at each corner.
+     - ``make mismatch``
+     - On the extracted core, UGF, phase margin, the channel's loop, settling and power hold on every sample (worst 59.9 MHz, 63.4 degrees, 50.6 MHz and 67.6 degrees, 22.5 ns, 2.67 mW). THD misses -55 dBc on 4 of the 30 samples, worst -51.3 dBc, after the zener capacitor and the tail lines were mended (19 samples missed before). The input offset moves between the two pairs' across the zener edges, and the offset is untrimmed, so this case stays open. Offset sigma on 300 samples is 2.97, 2.68 and 2.82 mV at tt and at most 3.18 mV at any corner.
+   * - R5
+     - Once the core was drawn, the planted Miller fault changed only the schematic, so the extracted core that every bench simulates kept its phase margin and the fault was not caught.
+     - blocking
+     - The patch moves the Miller capacitors to gp and gn in spice/output_stage.spice and in the MIM table of layout/core.py, and the fault entry rebuilds the layout (build = "make layout"), so LVS still matches and the extraction carries the fault. A second layout fault wires the last inp finger of the lower NMOS pair row to outn2, in signoff/core.toml, and must fail lvs.
+     - the fault runs of ``signoff run signoff/kowhai.toml`` and ``signoff run signoff/core.toml``
+     - With the Miller fault the extracted core's phase margin falls to 50.6 degrees at slow and 53.1 at tt, so spec:phase_margin fails. The layout fault fails LVS.
    * - R6
      - input_gm and zener_loop hold the input stage from its own file, because zd and zg are one net in the drawn core. Once the wire estimates left that file, gm, the zener loop and the switched input capacitance ran with no wiring at all, although the ptail n-well alone was estimated at about 60 fF.
      - serious
