@@ -20,39 +20,81 @@ The op-amp has complementary lvt input pairs whose total transconductance is hel
 
 ## Results
 
-The figures below come from one `signoff run signoff/kowhai.toml` on this revision, made by `make test` on a clean clone (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every figure is from the schematic with estimated wire loads, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
+The figures below come from one `signoff run signoff/kowhai.toml` on this revision, made by `make test` on a clean clone (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every bench that holds kowhai_core simulates its Magic extraction (capacitance only), with the bias block and the network as schematics. zener_pm and gm_flatness come from the schematic input stage with its extracted wiring, and the stack margins from the schematic op-amp of opamp_bias. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 3.75 to 6.25 | 4.800 | 3.862 | 6.056 | MHz | schematic, `signoff run` |
-| thd (1.7 V) | at most -55 | -59.8 | -59.0 | -61.4 | dBc | schematic, `signoff run` |
-| ugf | at least 50 | 77.8 | 72.9 | 77.3 | MHz | schematic, `signoff run` |
-| phase_margin | at least 55 | 64.7 | 63.6 | 63.6 | deg | schematic, `signoff run` |
-| settling | at most 50 | 12.9 | 18.4 | 10.2 | ns | schematic, `signoff run` |
-| zener_pm | at least 45 | 90.9 | 91.0 | 90.9 | deg | schematic, `signoff run` |
-| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % | schematic, `signoff run` |
-| offset_low, sigma of 30 samples | at most 4 | 3.55 | | | mV | schematic, `signoff run` |
-| offset_mid, sigma of 30 samples | at most 4 | 3.23 | | | mV | schematic, `signoff run` |
-| offset_high, sigma of 30 samples | at most 4 | 3.45 | | | mV | schematic, `signoff run` |
-| power | at most 3.6 | 2.90 | | | mW | schematic, `signoff run` |
-| function_pass | -0.5 to 0.5 | 0.020 | 0.016 | 0.013 | dB | schematic, `signoff run` |
-| function_reject | at least 15 | 25.7 | 29.2 | 21.9 | dB | schematic, `signoff run` |
-| startup | at most 5 | 0.28 | 0.40 | 0.21 | us | schematic, `signoff run` |
-| sar_kick (project row) | at most 50 | 10.3 | 12.0 | 15.6 | ns | schematic, `signoff run` |
-| startup_late_bias (project row) | at most 5 | 0.56 | 0.65 | 0.38 | us | schematic, `signoff run` |
-| startup_slow_supply (project row) | at most 5 | 0 | 0 | 0 | us | schematic, `signoff run` |
-| channel_ugf (project row) | at least 50 | 65.3 | 62.8 | 60.5 | MHz | schematic, `signoff run` |
-| channel_pm (project row) | at least 55 | 69.0 | 67.7 | 68.9 | deg | schematic, `signoff run` |
-| stack_source_margin (project row) | at least 0 | 0.285 | 0.118 | 0.464 | V | schematic, `signoff run` |
-| stack_sink_margin (project row) | at least 0 | 0.601 | 0.284 | 0.973 | V | schematic, `signoff run` |
-| noise (stretch) | at most 120 | 161.1 | 142.8 | 191.9 | uVrms | schematic, `signoff run` |
-| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | schematic, `signoff run` |
+| f3db | 3.75 to 6.25 | 4.805 | 3.866 | 6.059 | MHz | extracted core |
+| thd (1.7 V) | at most -55 | -60.1 | -59.2 | -62.9 | dBc | extracted core |
+| ugf | at least 50 | 72.2 | 67.6 | 72.3 | MHz | extracted core |
+| phase_margin | at least 55 | 66.3 | 65.3 | 65.1 | deg | extracted core |
+| settling | at most 50 | 16.8 | 20.0 | 10.8 | ns | extracted core |
+| zener_pm | at least 45 | 89.8 | 89.6 | 90.0 | deg | schematic, extracted wiring |
+| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % | schematic, extracted wiring |
+| offset_low, sigma of 30 samples | at most 4 | 2.71 | | | mV | extracted core |
+| offset_mid, sigma of 30 samples | at most 4 | 2.51 | | | mV | extracted core |
+| offset_high, sigma of 30 samples | at most 4 | 2.56 | | | mV | extracted core |
+| power | at most 3.6 | 3.04 | | | mW | extracted core |
+| function_pass | -0.5 to 0.5 | 0.021 | 0.018 | 0.015 | dB | extracted core |
+| function_reject | at least 15 | 25.7 | 29.2 | 21.9 | dB | extracted core |
+| startup | at most 5 | 0.25 | 0.33 | 0.14 | us | extracted core |
+| sar_kick (project row) | at most 50 | 10.8 | 12.4 | 20.4 | ns | extracted core |
+| startup_late_bias (project row) | at most 5 | 0.44 | 0.68 | 0.34 | us | extracted core |
+| startup_slow_supply (project row) | at most 5 | 0 | 0 | 0 | us | extracted core |
+| channel_ugf (project row) | at least 50 | 60.0 | 57.7 | 56.3 | MHz | extracted core |
+| channel_pm (project row) | at least 55 | 70.2 | 69.2 | 69.8 | deg | extracted core |
+| stack_source_margin (project row) | at least 0 | 0.285 | 0.118 | 0.464 | V | schematic |
+| stack_sink_margin (project row) | at least 0 | 0.602 | 0.285 | 0.974 | V | schematic |
+| noise (stretch) | at most 120 | 163.8 | 147.2 | 192.7 | uVrms | extracted core |
+| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | schematic, extracted wiring |
 
-The offset rows are judged on 30 fixed-seed mismatch samples at tt. With 300 samples (`signoff sim signoff/kowhai.toml offset --corner CORNER --samples 300`) the sigma is 3.22, 2.82 and 2.85 mV at tt, 3.13, 2.66 and 2.68 mV at slow, and 3.47, 3.08 and 3.03 mV at fast, at 0.2 V, mid-supply and vdd - 0.2 V.
+The same run judges the drawn core alone through `signoff run signoff/core.toml`, which ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and core_pm of 71.3, 70.0 and 69.3 degrees at tt, slow and fast. input_gm reads a switched input capacitance of 70.5, 62.8 and 76.8 fF peak to peak at tt, slow and fast against 80 fF, with the extracted wiring.
 
-`make crossings` runs every bench at two crossings of the ranges, fast transistors at 1.7 V and slow transistors with high passives at 85 C. Every binding row holds there except f3db, which is 3.70 MHz at slow and 85 C, because the untrimmed resistors and capacitors spread R C by 1.78 against the window's 1.67 when their corner is crossed with temperature. At the two crossings THD is -61.4 and -57.2 dBc, the phase margin 62.4 and 66.0 degrees and the settling time 12.0 and 18.4 ns. The op-amp's loop inside the channel has the least margin there, a UGF of 56.4 and 50.7 MHz against the 50 MHz row, because gm falls when hot on a fixed bias current. offset_low reads 3.86 mV on the 30 fixed seeds at fast and 1.7 V.
+Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run signoff/kowhai.toml` ends SIGNOFF OPEN.
 
-Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run` ends SIGNOFF OPEN.
+## Crossings and mismatch
+
+`make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. On the extracted core every binding row holds at the five crossings of the ranges except f3db at the four crossings of a passive corner with the other end of the temperature range (3.64 to 6.43 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, and channel_ugf with hot transistors and high passives (46.8 MHz at slow_hot and 48.2 MHz at fast_rchigh). On 30 mismatch samples at slow every row holds except THD, which misses -55 dBc on 4 samples (worst -51.3 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.18 mV at any corner. All of these misses are open items.
+
+## Layout
+
+kowhai_core is drawn by layout/core.py, a klayout.db script run by $PYTHON_EXE (`make layout`, which writes build/layout/kowhai_core.gds). The GDS and the extraction are built from the script in every run and are never committed. layout/draw.py holds the drawing functions: a MOS row of fingers with its contacts, gate straps, dummies and body taps, a MIM, a res_high_po, and the metal 2 channel above each row. layout/core.py holds the device table of the three core blocks and the placement of this one cell.
+
+![Drawn core](doc/plots/core_layout.png)
+
+The core is 127 by 212 um (26,870 um2). From the bottom up:
+
+| Rows | Contents |
+|---|---|
+| MIM row | xcnf and xcpf (floating-source holds), xcz (zener), xcc1 and xcc2 (Miller) |
+| NMOS rows 1 and 2 | NMOS pair in two rows (ABBA over BAAB) with a dummy at each end, its replica and mirror beside it in the same orientation, the NMOS tail, the floating-source bias and sink, the bottom mirror interdigitated (ABAB) with dummies and its two degeneration resistors side by side, the bottom cascodes, the class-AB control and the output pair with the stack diodes beside the devices that they copy |
+| PMOS rows 3 and 4 | PMOS pair, replicas and control device in the n-well of ptail, in two rows like the NMOS pair; the clamp in its own well on zg; the PMOS tail, the reference and bias devices, the top cascodes, the floating source in its well on fa, the output pair with its stack diode, and the class-AB control (well on gp) beside its stack diode (well on p1) |
+| Top-source rows 5 to 7 | the two 1000/2.6 um top sources interleaved (ABAB) over three rows of 20 um fingers, with their diode at the left end and a dummy at each end |
+
+The input devices are on the left and the output devices on the right. Every PMOS whose body is not vdd sits in an n-well of its own source net, each with its own tap. Each device row has metal 1 strips on its sources and drains, brought up to one metal 2 track a net in the channel above the row, and nets that span rows run on vertical metal 3 trunks near their devices. The MIM plates reach their trunks through metal 4. Finger widths lie in the kit's model bins, and the schematic's widths and junction areas follow the drawn fingers, which tests/test_layout_tables.py checks against the device table.
+
+signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row core_pm on benches/core_loop.spice, the core as a follower into 3 pF at mid-supply with the bias block included by the deck.
+
+### Capacitance budgets
+
+`make budgets` reads the extraction (`signoff extract signoff/core.toml kowhai_core`) and prints the capacitance that the drawing adds to each budgeted net. Because the schematic's junctions follow the drawn fingers, that is Magic's wiring capacitance on the net, which includes each source or drain strip's coupling to its own gate and to the next strip. The budgets are design targets, printed beside the rows and not gating them.
+
+| Net | Added (fF) | Budget (fF) | State |
+|---|---|---|---|
+| gp | 104 | 40 | over |
+| gn | 114 | 40 | over |
+| outn1 | 324 | 150 | over |
+| outn2 | 252 | 150 | over |
+| outp1 | 205 | 150 | over |
+| outp2 | 141 | 150 | within |
+| inp | 42 | 10 | over |
+| inn | 44 | 10 | over |
+| ptail | 135 | 80 | over |
+| ntail | 54 | 80 | within |
+| zd, zg | 59 | 20 | over |
+| out | 116 | 100 | over |
+
+These figures come from `make budgets` in the same `make test`. Ten of the twelve nets are over their budget. Most of each excess is inside the wide devices, in the coupling of every source and drain strip to its own gate and to its neighbour: the 1000 um top sources put 92 fF between outn1 and vbq, and the 240 um bottom cascode puts 50 fF between gn and outp1. Each MIM adds about 5 % of its value between its plates (25 fF from out to outn1 and to outp1), and the ptail n-well holds 50 fF to the substrate. The rows carry this wiring with margin (phase margin 65.1 degrees at worst against 55, channel_ugf 56.3 MHz against 50), and the zener capacitor was cut to 18 fF because the zg wiring now carries most of that node. The dummy fingers add junction area that the schematic does not carry, 5.9 um2 on outn1 and outn2 and 21.7 um2 on outp1 and outp2.
 
 ## Blocks
 
@@ -83,6 +125,7 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | opamp_loop | follower loop into 3 pF, opened by a series source at inn, Vcm from 0.35 V to vdd - 0.35 V in 50 mV steps; worst point | ugf_mhz, pm_deg |
 | channel_loop | the same loop inside the channel, with kowhai_rc in place and the input driven through Rs; worst point | ugf_mhz, pm_deg |
 | opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; Miller node excursions | settle_ns |
+| core_loop | kowhai_core alone as a follower into 3 pF at mid-supply, bias block from its own file, for signoff/core.toml | pm_deg |
 | opamp_bias | op-amp wired from the bias block and the three core blocks' own files, as a follower into 3 pF; operating point at vdd/2, then the step of opamp_step | iq_out_ua, stack_source_margin_v, stack_sink_margin_v, branch_min_ua |
 | input_gm | bias and input stage with its extracted wiring, folding nodes held; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
 | zener_loop | bias and input stage with its extracted wiring, zener loop opened between zd and zg by voltage and current injection; vdd/2 and both edges of the zener's range | pm_deg |
@@ -105,17 +148,21 @@ The project needs:
 
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at every corner and holds each figure to the specification. Only a run that ends SIGNOFF PASS is signed off.
 - ngspice 45 and the SKY130 PDK (sky130A under $PDK_ROOT).
+- KLayout's Python module under $PYTHON_EXE, which runs layout/core.py, and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
 - Python 3 with venv. `make test` installs pytest into build/venv from PyPI.
 
 | Command | What it does |
 |---|---|
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
-| `make crossings` | every bench at fast with 1.7 V and at slow at 85 C; fails at the end if a row was missed |
+| `make layout` | the drawn core, build/layout/kowhai_core.gds, from layout/core.py |
+| `make layout-plot` | doc/plots/core_layout.png from the built GDS |
+| `make crossings` | every bench once at each of the five crossings of sweeps/crossings.toml; fails at the end if a binding row was missed |
+| `make mismatch` | 30 mismatch samples at slow on the channel and op-amp benches, and the offset bench on 300 samples at each corner, by sweeps/mismatch.toml; fails at the end if a sample missed a row |
 | `make wiring` | extraction of the core, then the input stage's wiring list benches/input_wiring.spice |
 | `make budgets` | extraction of the core, then the capacitance budget table |
-| `make test` | the open items, the layout, the budget table, `signoff run` on every configuration in signoff/, and the unit tests |
+| `make test` | the open items, the layout, a check that the input stage's wiring list is that of the current layout, the budget table, `signoff run` on every configuration in signoff/, and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
 
-Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted fault under tests/faults/ moves the Miller capacitors to the summing outputs, and `signoff run` expects spec:phase_margin to fail with it.
+Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted faults are under tests/faults/. One moves the Miller capacitors to the summing outputs gp and gn in the schematic and in the drawn core alike, so that LVS still matches, and `signoff run signoff/kowhai.toml` expects spec:phase_margin to fail with it (50.6 degrees at slow on the extraction). The other wires the last inp finger of the lower NMOS pair row to the other drain, and `signoff run signoff/core.toml` expects LVS to fail.
