@@ -122,13 +122,13 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - serious
      - scripts/input_wiring.py writes the wiring capacitance of the input stage's nets in the extraction into benches/input_wiring.spice, which both benches include. A capacitor between two nets of the input stage stays between them, and one to any other net goes to ground. The drawn net zg carries zd and zg, and its wiring is placed on zg, the control gate's side. The combined injections read the zener margin within 0.1 degree of the same wiring placed on zd.
      - input_gm and zener_loop at every corner; tests/test_input_wiring.py, ``make unit``; ``make wiring`` after a layout change
-     - The input stage's nets carry 1127 fF of wiring in all, most of it on the folding nodes, and 135 fF on ptail. The switched input capacitance is 70.4, 62.7 and 76.8 fF peak to peak (tt, slow, fast) against 80 fF, up from 65.2, 57.6 and 71.7 fF without wiring. The zener's phase margin is 91.4, 91.4 and 91.5 degrees, and its crossover falls from 23.2 to 25.3 MHz without wiring to 16.6 to 17.3 MHz. Each is from ``signoff sim signoff/kowhai.toml BENCH --corner CORNER`` on the schematic input stage with the extracted wiring.
+     - The input stage's nets carry 1140 fF of wiring in all, most of it on the folding nodes, and 135 fF on ptail. The switched input capacitance is 70.5, 62.8 and 76.8 fF peak to peak (tt, slow, fast) against 80 fF. With the zener capacitor cut to 18 fF for the drawn zg wiring (see the design failures), the zener's phase margin is 89.8, 89.6 and 90.0 degrees at a crossover of 33.6 to 36.6 MHz. Each is from ``signoff run signoff/kowhai.toml`` on the schematic input stage with the extracted wiring.
    * - R7
      - The first wiring budgets could not be met as defined, because Magic counts each source or drain strip's coupling to its own gate as wiring (about 0.1 fF per um of width), and a wide device brings its own share.
      - serious
      - The budgets hold the added capacitance, which is Magic's wiring capacitance on a net because the schematic's junction areas follow the drawn fingers, and ptail and ntail have budgets of their own. scripts/net_budget.py prints each budgeted net's wiring capacitance from the extraction beside its budget, and the net's drawn ad and as against the schematic's.
      - ``make budgets``, which ``make test`` runs before ``signoff run``; tests/test_net_budget.py, ``make unit``
-     - On this layout 10 of the 12 nets are over budget: gp 102, gn 117, outn1 321, outp1 206, outn2 253, inp 40, inn 42, ptail 135, zg 76 and out 136 fF. outp2 (133 fF) and ntail (44 fF) are within. The junction areas agree on every budgeted net except the folding nodes, where the dummy fingers at the ends of the input pairs' rows add 5.9 um2 on outn1 and outn2 and 21.7 um2 on outp1 and outp2 that the schematic does not carry. The bottom mirror's dummies add 31.3 and 30.0 um2 on its degeneration nodes.
+     - On the drawn core 10 of the 12 nets are over budget: gp 104, gn 114, outn1 324, outp1 205, outn2 252, inp 42, inn 44, ptail 135, zg 59 and out 116 fF. outp2 (141 fF) and ntail (54 fF) are within. Most of the excess is the strip coupling inside the wide devices and the MIMs' own 5 %, and the rows hold with it (phase margin 65.1 degrees at worst on the extraction). The junction areas agree on every budgeted net except the folding nodes, where the dummy fingers at the ends of the input pairs' rows add 5.9 um2 on outn1 and outn2 and 21.7 um2 on outp1 and outp2 that the schematic does not carry.
    * - R8
      - A sink for the PMOS stack copied from vbn was expected to sit at the edge of triode at slow, and the new vbp copy under the NMOS stack has only the room that two lvt diodes leave below vdd.
      - serious
