@@ -92,7 +92,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - serious
      - The reference, its resistor, capacitor and start-up devices are removed. The NMOS stack takes 55 uA from a pfet_01v8 copy of vbp (55/1, the line's 10/1 per 10 uA), which carries 50.6 uA at tt at its lower Vsd. The PMOS stack's sink still copies the NMOS stack. kowhai_output has the ports vdd vss vbp gp gn cmp cmn out.
      - opamp_bias (iq_out_ua) and power (power_mw) at every corner, powerup_late_bias and powerup_slow_supply at every corner (project rows startup_late_bias and startup_slow_supply, at most 5 us)
-     - Output quiescent current 532.3, 396.9 and 727.0 uA (tt, slow, fast, schematic, ``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``), supply power 2.90 mW at tt. With the bias current arriving 2 us after the supply, vout is within 10 mV of its input 0.56, 0.65 and 0.38 us after the bias reaches 90 %. On a 100 us supply ramp the output already follows its input within 10 mV from 55.9, 63.5 and 46.0 us (supply at 1.01, 1.08 and 0.87 V), before the 90 % point, so the row reads 0. Every other binding row holds at every corner.
+     - Output quiescent current 532.3, 396.9 and 727.0 uA (tt, slow, fast, schematic, ``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``), supply power 2.90 mW at tt (3.04 mW on the extracted core once the tail lines of the bias block became four parallel copies). With the bias current arriving 2 us after the supply, vout is within 10 mV of its input 0.56, 0.65 and 0.38 us after the bias reaches 90 %. On a 100 us supply ramp the output already follows its input within 10 mV from 55.9, 63.5 and 46.0 us (supply at 1.01, 1.08 and 0.87 V), before the 90 % point, so the row reads 0. Every other binding row holds at every corner.
    * - R2
      - scripts/loop_margin.py unwrapped the phase from the lowest frequency and kept a whole turn when the loop was measured inside the channel, where the network's positive feedback through C1 lifts the phase through +180 degrees before crossover. It printed 428.9 degrees at fast.
      - serious
