@@ -330,36 +330,39 @@ def trunk_at(trunks, net, x0, x1):
     raise ValueError(f"no trunk of {net} under its capacitor plate")
 
 
-if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kowhai_core.gds"
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    build(out)
+
+def drawn_rows():
+    """Every MOS row of the floorplan."""
+    for units in floorplan():
+        for unit in units:
+            if isinstance(unit, Mos):
+                yield unit
 
 
 def junction_table():
     """Drain and source junctions of every drawn instance, summed over its rows."""
     total = {}
-    for units in floorplan():
-        for unit in units:
-            if not isinstance(unit, Mos):
-                continue
-            for instance, terminals in junctions(unit).items():
-                entry = total.setdefault(instance, {})
-                for net, (area, perimeter) in terminals.items():
-                    value = entry.setdefault(net, [0.0, 0.0])
-                    value[0] += area
-                    value[1] += perimeter
+    for unit in drawn_rows():
+        for instance, terminals in junctions(unit).items():
+            entry = total.setdefault(instance, {})
+            for net, (area, perimeter) in terminals.items():
+                value = entry.setdefault(net, [0.0, 0.0])
+                value[0] += area
+                value[1] += perimeter
     return total
 
 
 def gate_table():
     """Total drawn gate width and the length of every instance, summed over its rows."""
     total = {}
-    for units in floorplan():
-        for unit in units:
-            if not isinstance(unit, Mos):
-                continue
-            for instance, (width, length) in gate_widths(unit).items():
-                drawn, _ = total.get(instance, (0.0, length))
-                total[instance] = (drawn + width, length)
+    for unit in drawn_rows():
+        for instance, (width, length) in gate_widths(unit).items():
+            drawn, _ = total.get(instance, (0.0, length))
+            total[instance] = (drawn + width, length)
     return total
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kowhai_core.gds"
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    build(out)
