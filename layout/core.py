@@ -171,11 +171,6 @@ MIMS = [  # name, width, length, top plate net, bottom plate net
 ]
 
 
-class Placed:
-    def __init__(self, unit, x, y):
-        self.unit, self.x, self.y = unit, x, y
-
-
 def body_of(unit):
     return unit.body if isinstance(unit, Mos) and unit.kind == "p" else None
 
@@ -211,7 +206,7 @@ def place_row(canvas, units, y0):
         cursor = x + unit.right
         top = max(top, y + unit.top)
         previous = unit
-    return strips, top, cursor
+    return strips, top
 
 
 def build(path):
@@ -221,9 +216,8 @@ def build(path):
     landing = mim_top + LANDING
     y = landing + LANDING
     channels = []
-    width = 0
     for units in rows:
-        strips, top, right = place_row(canvas, units, y)
+        strips, top = place_row(canvas, units, y)
         nets = []
         for strip in strips:
             if strip.net not in nets:
@@ -231,10 +225,9 @@ def build(path):
         channel = Channel(top + 400, nets)
         channels.append((channel, strips))
         y = channel.y + channel.height() + ROW_GAP
-        width = max(width, right)
 
     # TRUNKS
-    trunks = plan_trunks(channels, width, landing)
+    trunks = plan_trunks(channels, landing)
     for channel, strips in channels:
         extra = {}
         for net, x, y0, y1 in trunks:
@@ -276,7 +269,7 @@ def build(path):
     return canvas, rows
 
 
-def plan_trunks(channels, width, landing):
+def plan_trunks(channels, landing):
     """Metal 3 trunks, one a net that spans rows, at the free slot nearest its strips."""
     trunks = []
 

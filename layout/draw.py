@@ -183,12 +183,6 @@ class Mos:
         self.bottom = -(self.bottom_gap + 330 + well)
         self.top = self.width + (self.top_gap + 330 if two else 490) + well
 
-    def nets(self):
-        found = {self.body} | set(self.gates)
-        for island in self.islands:
-            found |= set(island[0::2])
-        return found
-
     def draw(self, canvas, x, y):
         """Draws with the diffusion's lower left corner at x, y and returns the strips."""
         L, W = self.length, self.width
