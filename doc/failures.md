@@ -140,6 +140,13 @@ On the extracted core, 30 mismatch samples at slow (`signoff sim --corner slow s
 2. With the 18 fF zener capacitor, 8 missed, worst -49.8 dBc, and the best sample gave -61.5 dBc.
 3. The tail lines of the bias block were single short diodes (1.4/0.35 and 8/0.35 um), whose mismatch moved each tail current by about 5 % a sigma and with it the split of gm between the pairs. Each line is now four parallel copies at 40 uA, which adds 60 uA of supply current (3.04 mW at tt). 4 samples still miss, worst -51.3 dBc.
 
+Other changes tried on copies, none kept:
+
+- Pairs at twice their area at the same W/L did not help the worst sample, and the switched input capacitance reached 109 fF at fast already at 1.5 times the area.
+- Replicas at three times the pairs with a 7.8 uA reference gave the best nominal THD on the schematic (-63.8, -64.1 and -64.9 dBc), but the slow samples got worse (worst -49.3 dBc, 10 missed) and gm_flatness rose to 18 % at slow.
+- References of 8.0 and 9.2 uA and an NMOS tail of 13.4 um each read worse on the extracted core at slow (-58.0, -58.5 and -57.7 dBc), and xcz at 2 by 2 um gained nothing over 3 by 3 um.
+- input_gm on the 30 slow samples gives a gm deviation of 6.5 to 28 % that does not follow THD, and the replicas, mirror and reference each contribute less than -100 dBc a sigma, so the replicas' mismatch against the pairs is not the cause.
+
 DC sweeps of the worst samples show what is left. The input offset moves from the PMOS pair's to the NMOS pair's across the zener edges that the 1.2 Vpp tone crosses at 1.7 V, by up to 6.6 mV over the swing, and the loop gain does not reduce it. The offset is untrimmed, so the remaining cure is larger pairs, which finding 1 of the design review holds back through the switched input capacitance. The case stays listed.
 
 ## Miller capacitors against the hot crossings
