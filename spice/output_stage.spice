@@ -2,8 +2,8 @@
 .subckt kowhai_output vdd vss vbp gp gn cmp cmn out
 
 * OUTPUT PAIR
-* about 0.54 mA quiescent at tt (0.40 mA slow, 0.74 mA fast), so gm/C of the 3 pF load sits above
-* twice the crossover
+* about 0.53 mA quiescent at tt (0.40 mA slow, 0.73 mA fast), so gm/C of the 3 pF load sits above
+* twice the crossover. xmno is seven fingers of 8.4 um, the finger of its stack diode xmnd1.
 xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xmno out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=58.8 l=0.42 ad=9.744 as=12.18 pd=69.52 ps=86.9
 
@@ -24,6 +24,7 @@ xmnd1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=2.436 as=4.872 
 * The sink copies xmnd1, so both stacks carry the vbp copy's current. Wells on their own sources keep
 * the stack under 1.55 V at the slow corner.
 xmns sp n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.42 ad=2.436 as=4.872 pd=17.38 ps=34.76
+* xmpd1 and xmpd2 are one 12 um finger of xmpo and of xmpc, which they copy.
 xmpd1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmpd2 sp sp p1 p1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
