@@ -13,8 +13,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS     := build/layout/kowhai_core.gds
 EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
+MODEL_BUILD := build/model
+VERILATOR ?= verilator
+DATASHEET := build/datasheet
 
-.PHONY: all channel corners crossings mismatch test unit signoff pending layout layout-plot extract wiring wiring-check budgets clean
+.PHONY: all channel corners crossings mismatch test unit signoff pending layout layout-plot extract wiring wiring-check budgets model-lint model-test datasheet clean
 
 all: channel
 
@@ -107,13 +110,46 @@ mismatch: layout
 		echo "Binding row missed or bench failed:"; cat $(MISMATCH_OUT)/failed; exit 1; \
 	fi
 
+# MODEL
+# The model bench needs a parameter header; tests/cases/model holds a small one for lint.
+model-lint:
+	$(VERILATOR) --lint-only -Wall model/kowhai_channel.sv
+	$(VERILATOR) --lint-only -Wall --top-module tb_kowhai_channel model/kowhai_channel.sv tests/model/tb_kowhai_channel.sv
+	$(VERILATOR) --lint-only -Wall -Itests/cases/model --top-module kowhai_channel_run model/kowhai_channel.sv model/kowhai_channel_run.sv
+
+model-test: model-lint
+	$(VERILATOR) --binary --timing -Wall --build-jobs 1 --Mdir $(MODEL_BUILD)/unit -o tb_kowhai_channel \
+		--top-module tb_kowhai_channel model/kowhai_channel.sv tests/model/tb_kowhai_channel.sv >$(MODEL_BUILD).unit.log 2>&1 || \
+		{ cat $(MODEL_BUILD).unit.log; exit 1; }
+	$(MODEL_BUILD)/unit/tb_kowhai_channel
+
+# DATASHEET
+# Each bench once at each corner that the curves need, then the plots into doc/plots.
+datasheet: layout-plot $(VENV)/ok
+	@rm -rf $(DATASHEET); mkdir -p $(DATASHEET)
+	@for corner in tt slow fast; do \
+		for bench in filter_ac input_gm model_check; do \
+			signoff sim -j 1 --out $(DATASHEET)/$$bench.$$corner --corner $$corner $(CONFIG) $$bench || exit 1; \
+		done; \
+	done
+	signoff sim -j 1 --out $(DATASHEET)/opamp_step.tt --corner tt $(CONFIG) opamp_step
+	signoff sim -j 1 --out $(DATASHEET)/filter_thd.tt --corner tt --at vdd=1.7 $(CONFIG) filter_thd
+	$(VENV)/bin/python scripts/datasheet_plots.py --out doc/plots \
+		$(foreach corner,tt slow fast,--response $(corner) \
+			$(DATASHEET)/filter_ac.$(corner)/spec/filter_ac/$(corner)/ac_record.txt \
+			$(DATASHEET)/model_check.$(corner)/spec/model_check/$(corner)/model_response.txt \
+			--gm $(corner) $(DATASHEET)/input_gm.$(corner)/spec/input_gm/$(corner)/gm_record.txt) \
+		--step $(DATASHEET)/opamp_step.tt/spec/opamp_step/tt/step_record.txt \
+		--spectrum $$(ls $(DATASHEET)/filter_thd.tt/spec/filter_thd/tt*/thd_record.txt) \
+			$(DATASHEET)/model_check.tt/spec/model_check/tt/model/long_record.txt
+
 # TESTS
 $(VENV)/ok:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir pytest matplotlib
 	touch $@
 
-unit: $(VENV)/ok
+unit: model-test $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 
 pending:

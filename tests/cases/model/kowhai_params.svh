@@ -1,0 +1,4 @@
+`define KOWHAI_SUPPLY_CORNER 1.8
+`define KOWHAI_PARAMS_CORNER .rs(100.0), .r1(2.9e3), .r2(2.9e3), .c1(16e-12), .c2(8e-12), .slew_rise(150e6), .slew_fall(140e6), .vout_min(0.05), .vout_max(1.75), .table_points(3), .table_first(0.2), .table_step(0.7), .wu('{0: 4.6e8, 1: 4.4e8, 2: 4.8e8, default: 0.0}), .wp2('{0: 1.1e9, 1: 1.0e9, 2: 1.2e9, default: 0.0}), .cin('{0: 60e-15, 1: 30e-15, 2: 70e-15, default: 0.0}), .vos('{0: 1e-3, 1: -0.5e-3, 2: 2e-3, default: 0.0})
+`define KOWHAI_SUPPLY_LOW 1.7
+`define KOWHAI_PARAMS_LOW .rs(100.0), .r1(2.9e3), .r2(2.9e3), .c1(16e-12), .c2(8e-12), .slew_rise(140e6), .slew_fall(130e6), .vout_min(0.05), .vout_max(1.65), .table_points(3), .table_first(0.2), .table_step(0.65), .wu('{0: 4.5e8, 1: 4.3e8, 2: 4.7e8, default: 0.0}), .wp2('{0: 1.0e9, 1: 0.9e9, 2: 1.1e9, default: 0.0}), .cin('{0: 60e-15, 1: 30e-15, 2: 70e-15, default: 0.0}), .vos('{0: 1e-3, 1: -0.5e-3, 2: 2e-3, default: 0.0})
