@@ -14,6 +14,9 @@ ac dec 200 1k 100meg
 let gain_db = db(v(vout))
 meas ac gain_low_db find gain_db at=1k
 let level_db = gain_low_db - 3.0103
+set wr_singlescale
+set wr_vecnames
+wrdata ac_record.txt gain_db
 meas ac f3db when gain_db=level_db fall=1
 let f3db_mhz = f3db/1e6
 print gain_low_db

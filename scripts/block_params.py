@@ -1,0 +1,455 @@
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from loop_margin import crossover
+from records import RecordError, read_record, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SOURCE_OHMS = 100.0
+BIAS_CURRENT = "10u"
+LOAD = "sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73"
+PROBE_HZ = 1e6
+TABLE_EDGE = 0.2  # V from each rail
+TABLE_STEP = 0.025  # V
+RC_OFFSET = 5e-3  # V either side of mid-supply at the resistors
+# ngspice 45 spreads a decade sweep to end exactly on its stop frequency, so the sweep spans whole
+# decades to keep 1 MHz a point. A spot reading takes three points, since lin 2 gives one and a
+# record needs two.
+LOOP_SWEEP = "ac dec 40 100k 10g"
+SPOT_SWEEP = "ac lin 3 0.5meg 1.5meg"
+SLOPE_SPAN = 1e-9  # s
+RISE_WINDOW = (20e-9, 220e-9)
+FALL_WINDOW = (220e-9, 420e-9)
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+LOG_PROBLEMS = re.compile(
+    r"\berror\b|aborted|timestep too small|transient op finished|not available or has zero length"
+    r"|failed!|traceback", re.I)
+
+
+class BlockError(Exception):
+    pass
+
+
+def millivolts(supply):
+    return f"{round(supply * 1000)}mv"
+
+
+def table_points(supply):
+    """Op-amp input voltages of the tables, TABLE_EDGE from each rail in TABLE_STEP steps."""
+    span = supply - 2 * TABLE_EDGE
+    count = round(span / TABLE_STEP) + 1
+    if count < 2 or abs(span - (count - 1) * TABLE_STEP) > 1e-9:
+        raise BlockError(f"a {supply:g} V supply does not put the table ends on the {TABLE_STEP:g} V grid")
+    return [TABLE_EDGE + index * TABLE_STEP for index in range(count)]
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}")
+
+
+def read(path, scale, names=()):
+    try:
+        record = read_record(path, scale)
+    except RecordError as error:
+        raise BlockError(str(error))
+    for name in names:
+        if name not in record:
+            raise BlockError(f"{path}: no vector {name} in the record")
+    return record
+
+
+def log_problem(lines):
+    """First line of an ngspice log that shows a failure, with its number, or None."""
+    for number, line in enumerate(lines, start=1):
+        if LOG_PROBLEMS.search(line):
+            return number, line.strip()
+    return None
+
+
+def spot(record, frequency=PROBE_HZ):
+    """Row index of one frequency in an ac record."""
+    points = record["frequency"]
+    index = min(range(len(points)), key=lambda row: abs(points[row] - frequency))
+    if abs(points[index] / frequency - 1) > 1e-6:
+        raise BlockError(f"the ac record has no point at {frequency:g} Hz")
+    return index
+
+
+def phasor(record, stem, index):
+    return complex(record[f"{stem}_re"][index], record[f"{stem}_im"][index])
+
+
+def complex_columns(*pairs):
+    """Control lines that split complex vectors into the _re and _im columns that wrdata can write."""
+    lines, names = [], []
+    for stem, expression in pairs:
+        lines.append(f"let {stem}_re = real({expression})")
+        lines.append(f"let {stem}_im = imag({expression})")
+        names += [f"{stem}_re", f"{stem}_im"]
+    return lines, " ".join(names)
+
+
+# MODEL FORMULAS
+
+def network_admittances(r1, r2, c1, c2, omega):
+    """Driving-point admittance of each port of the network, the others at AC ground, mid internal."""
+    s = 1j * omega
+    to_mid = {"in": 1 / r1, "inp": 1 / r2, "out": s * c1}
+    shunt = {"in": 0, "inp": s * c2, "out": 0}
+    total = sum(to_mid.values())
+    return {port: shunt[port] + branch * (1 - branch / total) for port, branch in to_mid.items()}
+
+
+def two_pole_fit(gain, margin_deg, frequency=PROBE_HZ):
+    """wu and wp2 of T(s) = wu wp2 / (s (s + wp2)) with |T| = gain at frequency and the phase margin given.
+
+    At crossover wc = wp2 tan(theta), theta = 90 deg - margin, so wu = wp2 sin(theta) / cos(theta)^2; the
+    gain at w1 then leaves a quadratic in wp2^2.
+    """
+    if not gain > 0 or not math.isfinite(gain):
+        raise BlockError(f"no two-pole loop has a gain of {gain:g} at {frequency:g} Hz")
+    if not 0 < margin_deg < 90:
+        raise BlockError(f"no two-pole loop has a phase margin of {margin_deg:.3f} deg")
+    theta = math.radians(90 - margin_deg)
+    ratio = math.sin(theta) / math.cos(theta) ** 2
+    omega = 2 * math.pi * frequency
+    square = gain * omega ** 2 * (gain + math.sqrt(gain ** 2 + 4 * ratio ** 2)) / (2 * ratio ** 2)
+    wp2 = math.sqrt(square)
+    return ratio * wp2, wp2
+
+
+def steepest_slope(time, values, start, stop, span=SLOPE_SPAN):
+    """Largest rise over `span` within start..stop, in units per second, on the linear interpolation.
+
+    The secant is piecewise linear in its start time, so its largest value is where one of its ends
+    sits on a sample.
+    """
+    if not 0 < span <= stop - start:
+        raise BlockError(f"a {span:g} s span does not fit in {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise BlockError(f"{start:g} to {stop:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    starts = {start, stop - span}
+    starts.update(t for t in time if start <= t <= stop - span)
+    starts.update(t - span for t in time if start + span <= t <= stop)
+    return max((value_at(time, values, t + span) - value_at(time, values, t)) / span for t in starts)
+
+
+def step_slopes(path, name="v(out)"):
+    """Steepest rise of the first edge and steepest fall of the second, both positive, in V/s."""
+    record = read(path, "time", [name])
+    time, values = record["time"], record[name]
+    rise = steepest_slope(time, values, *RISE_WINDOW)
+    fall = steepest_slope(time, [-value for value in values], *FALL_WINDOW)
+    if not rise > 0 or not fall > 0:
+        raise BlockError(f"{path}: the step does not rise then fall")
+    return rise, fall
+
+
+# BLOCK RUNS
+
+class BlockRuns:
+    """ngspice decks of the channel's blocks, written and run in one folder."""
+
+    def __init__(self, folder, header, netlist, root=ROOT):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.root = Path(root).resolve()
+        self.cpu_seconds = {}
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"no file {path}")
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BlockError(f"{', '.join(missing)} not set")
+        return cls(*(os.environ[name] for name in names))
+
+    def deck(self, title, body, spice=()):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {self.root / 'spice' / name}" for name in spice]
+        return "\n".join(lines + body + [".end", ""])
+
+    def run(self, folder, name, text, records=(), figures=()):
+        """Run one deck in its folder; the figures it prints, by name."""
+        # The kit's decks need hsa compatibility, which ngspice takes only from its init file.
+        init = os.environ.get("SPICE_USERINIT_DIR")
+        if not init or "ngbehavior=hsa" not in read_text(Path(init) / ".spiceinit"):
+            raise BlockError("SPICE_USERINIT_DIR must name a folder whose .spiceinit sets ngbehavior=hsa")
+
+        where = self.folder / folder
+        where.mkdir(parents=True, exist_ok=True)
+        deck, log = where / f"{name}.spice", where / f"{name}.log"
+        for record in records:
+            (where / record).unlink(missing_ok=True)
+        deck.write_text(text)
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            with open(log, "w") as handle:
+                command = ["stdbuf", "-oL", "ngspice", "-b", deck.name]
+                status = subprocess.run(command, cwd=where, stdout=handle, stderr=subprocess.STDOUT,
+                                        env=dict(os.environ)).returncode
+        except OSError as error:
+            raise BlockError(f"cannot run ngspice: {error.strerror}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[f"{folder}/{name}"] = (after.ru_utime + after.ru_stime
+                                                - before.ru_utime - before.ru_stime)
+
+        lines = log.read_text(errors="replace").splitlines()
+        problem = log_problem(lines)
+        if problem:
+            raise BlockError(f"{log}:{problem[0]}: {problem[1]}")
+        if status != 0:
+            last = lines[-1].strip() if lines else "(empty log)"
+            raise BlockError(f"{log}: ngspice exited with {status}: {last}")
+        for record in records:
+            if not (where / record).is_file():
+                raise BlockError(f"{log}: no record {record}")
+
+        found = {}
+        for line in lines:
+            match = FIGURE.match(line)
+            if match and match.group(1) in figures:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise BlockError(f"{log}: {line.strip()}")
+        for figure in figures:
+            if figure not in found or not math.isfinite(found[figure]):
+                raise BlockError(f"{log}: no figure {figure}")
+        return found
+
+    # NETWORK
+
+    def network_elements(self, supply):
+        """r1, r2 (ohm), c1, c2 (F), the block's port admittances at 1 MHz (S) and the model's worst
+        error against them, in %."""
+        folder = f"rc_{millivolts(supply)}"
+        middle = supply / 2
+        omega = 2 * math.pi * PROBE_HZ
+        body = [
+            f".param supply={supply:.9g}",
+            f"vin in 0 dc {{supply/2+{RC_OFFSET:g}}} ac 0",
+            f"vinp inp 0 dc {{supply/2-{RC_OFFSET:g}}} ac 0",
+            "vout out 0 dc {supply/2} ac 0",
+            "xrc in inp out 0 kowhai_rc",
+            ".save v(in) v(inp) v(out) v(xrc.mid) i(vin) i(vinp) i(vout)",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=12",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "",
+            "* RESISTORS",
+            "op",
+            "let in_v = v(in)",
+            "let inp_v = v(inp)",
+            "let mid_v = v(xrc.mid)",
+            "let in_i = -i(vin)",
+            "let inp_i = -i(vinp)",
+            "print in_v inp_v mid_v in_i inp_i",
+            "destroy $curplot",
+        ]
+        sources = {"in": "vin", "inp": "vinp", "out": "vout"}
+        for port, source in sources.items():
+            lines, names = complex_columns((f"{port}_v", f"v({port})"), (f"{port}_i", f"-i({source})"),
+                                           ("mid_v", "v(xrc.mid)"))
+            body += ["", f"* {port.upper()} DRIVEN", f"alter {source} acmag = 1", SPOT_SWEEP, *lines,
+                     f"wrdata rc_{port}.txt {names}", "destroy $curplot", f"alter {source} acmag = 0"]
+        body += [".endc"]
+
+        text = self.deck(f"kowhai_rc elements and port admittances at {middle:g} V", body)
+        records = [f"rc_{port}.txt" for port in sources]
+        dc = self.run(folder, "rc", text, records, ["in_v", "inp_v", "mid_v", "in_i", "inp_i"])
+
+        r1 = (dc["in_v"] - dc["mid_v"]) / dc["in_i"]
+        r2 = (dc["mid_v"] - dc["inp_v"]) / -dc["inp_i"]
+
+        driven = {}
+        for port in sources:
+            stems = (f"{port}_v", f"{port}_i", "mid_v")
+            record = read(self.folder / folder / f"rc_{port}.txt", "frequency",
+                          [f"{stem}_{part}" for stem in stems for part in ("re", "im")])
+            row = spot(record)
+            driven[port] = {stem: phasor(record, stem, row) for stem in stems}
+        out, inp = driven["out"], driven["inp"]
+        c1 = (out["out_i"] / (out["out_v"] - out["mid_v"])).imag / omega
+        c2 = ((inp["inp_i"] - (inp["inp_v"] - inp["mid_v"]) / r2) / inp["inp_v"]).imag / omega
+
+        block = {port: driven[port][f"{port}_i"] / driven[port][f"{port}_v"] for port in sources}
+        model = network_admittances(r1, r2, c1, c2, omega)
+        error = max(abs(model[port] - block[port]) / abs(block[port]) for port in sources) * 100
+        return {"r1": r1, "r2": r2, "c1": c1, "c2": c2, "admittances": block, "admittance_error_pct": error}
+
+    # OP-AMP
+
+    def follower_lines(self, supply, source, inverting="out"):
+        return [
+            f".param supply={supply:.9g}",
+            "vdd vdd 0 {supply}",
+            f"ib vdd ibias {BIAS_CURRENT}",
+            f"vin in 0 {source}",
+            f"rs in inp {SOURCE_OHMS:g}",
+            f"xamp vdd 0 ibias inp {inverting} out kowhai_opamp",
+            f"xcl out 0 {LOAD}",
+        ]
+
+    def opamp_tables(self, supply):
+        """wu, wp2 (rad/s) and cin (F) at each table point, with the loop gain at 1 MHz, the crossover
+        (Hz) and the phase margin (deg) they come from."""
+        folder = f"loop_{millivolts(supply)}"
+        points = table_points(supply)
+        loop_lines, loop_names = complex_columns(("loop", "-v(out)/v(inn)"))
+        input_lines, input_names = complex_columns(("input", f"(v(in)-v(inp))/{SOURCE_OHMS:g}/v(inp)"))
+        body = self.follower_lines(supply, "dc 0 ac 0", inverting="inn") + [
+            "",
+            "* LOOP BREAK",
+            "* Series source in front of inn, as in the op-amp loop bench.",
+            "vprobe inn out dc 0 ac 1",
+            ".save v(in) v(inp) v(inn) v(out)",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+        ]
+        # Each ac plot is destroyed once its record is written, so a failed analysis leaves no
+        # numbers of the point before.
+        for index, level in enumerate(points):
+            body += [
+                "",
+                f"* POINT {index}, {level:.3f} V",
+                f"alter vin dc = {level:.6f}",
+                LOOP_SWEEP,
+                *loop_lines,
+                f"wrdata loop_{index:02d}.txt {loop_names}",
+                "destroy $curplot",
+                "alter vprobe acmag = 0",
+                "alter vin acmag = 1",
+                SPOT_SWEEP,
+                *input_lines,
+                f"wrdata input_{index:02d}.txt {input_names}",
+                "destroy $curplot",
+                "alter vin acmag = 0",
+                "alter vprobe acmag = 1",
+            ]
+        body += [".endc"]
+        records = [f"{kind}_{index:02d}.txt" for index in range(len(points)) for kind in ("loop", "input")]
+        text = self.deck(f"kowhai_opamp loop and input admittance at {len(points)} input levels", body,
+                         ["opamp.spice"])
+        self.run(folder, "loop", text, records)
+
+        omega = 2 * math.pi * PROBE_HZ
+        tables = {name: [] for name in ("wu", "wp2", "cin", "gain", "crossover_hz", "margin_deg")}
+        for index in range(len(points)):
+            path = self.folder / folder / f"loop_{index:02d}.txt"
+            record = read(path, "frequency", ["loop_re", "loop_im"])
+            try:
+                unity, margin = crossover(record["frequency"], record["loop_re"], record["loop_im"])
+            except RecordError as error:
+                raise BlockError(f"{path}: {error}")
+            gain = abs(phasor(record, "loop", spot(record)))
+            try:
+                wu, wp2 = two_pole_fit(gain, margin)
+            except BlockError as error:
+                raise BlockError(f"{path}: {error}")
+
+            path = self.folder / folder / f"input_{index:02d}.txt"
+            record = read(path, "frequency", ["input_re", "input_im"])
+            admittance = phasor(record, "input", spot(record))
+            for name, value in zip(tables, (wu, wp2, admittance.imag / omega, gain, unity, margin)):
+                tables[name].append(value)
+        return {"points": points, **tables}
+
+    def follower_dc(self, supply):
+        """vos (V) at the table points, and vout_min and vout_max (V) at 0 V and supply."""
+        folder = f"dc_{millivolts(supply)}"
+        points = table_points(supply)
+        steps = round(supply / TABLE_STEP)
+        body = self.follower_lines(supply, "dc 0") + [
+            ".save v(inp) v(out)",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"dc vin 0 {supply:.9g} {TABLE_STEP:g}",
+            "wrdata follower_dc.txt v(inp) v(out)",
+            ".endc",
+        ]
+        text = self.deck(f"kowhai_opamp follower swept from 0 V to {supply:g} V", body, ["opamp.spice"])
+        self.run(folder, "dc", text, ["follower_dc.txt"])
+
+        path = self.folder / folder / "follower_dc.txt"
+        record = read(path, "v-sweep", ["v(inp)", "v(out)"])
+        sweep = record["v-sweep"]
+        expected = [index * TABLE_STEP for index in range(steps + 1)]
+        if len(sweep) != len(expected) or any(abs(a - b) > 1e-9 for a, b in zip(sweep, expected)):
+            raise BlockError(f"{path}: the sweep is not 0 to {supply:g} V in {TABLE_STEP:g} V steps")
+        offset = round(TABLE_EDGE / TABLE_STEP)
+        rows = [offset + index for index in range(len(points))]
+        if any(abs(sweep[row] - level) > 1e-9 for row, level in zip(rows, points)):
+            raise BlockError(f"{path}: the sweep misses the table points")
+        vos = [record["v(out)"][row] - record["v(inp)"][row] for row in rows]
+        output = record["v(out)"]
+        return {"points": points, "vos": vos, "vout_min": output[0], "vout_max": output[-1]}
+
+    def follower_slew(self, supply):
+        """Steepest slope of each edge of the op-amp step bench, slew_rise and slew_fall in V/s."""
+        folder = f"step_{millivolts(supply)}"
+        source = "pwl(0 0.35 20n 0.35 21n 1.35 220n 1.35 221n 0.35 420n 0.35)"
+        body = self.follower_lines(supply, source) + [
+            ".options reltol=1e-4",
+            ".save v(out)",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "tran 0.02n 420n 0 0.05n",
+            "wrdata step.txt v(out)",
+            ".endc",
+        ]
+        text = self.deck("kowhai_opamp follower step of 1 V into 3 pF", body, ["opamp.spice"])
+        self.run(folder, "step", text, ["step.txt"])
+        rise, fall = step_slopes(self.folder / folder / "step.txt")
+        return {"slew_rise": rise, "slew_fall": fall}
+
+    # CHANNEL
+
+    def bench(self, name, supply, folder, records, figures):
+        """One of the project's channel benches, at the header's corner and the supply given."""
+        path = self.root / "benches" / f"{name}.spice"
+        lines = read_text(path).splitlines()
+        if not lines:
+            raise BlockError(f"{path} is empty")
+        rest = [line.replace("$ROOT", str(self.root)) for line in lines[1:]]
+        channel = f".include {self.root / 'spice' / 'channel.spice'}"
+        if channel not in rest or not any(re.search(r"\bkowhai_channel\s*$", line) for line in rest):
+            raise BlockError(f"{path} does not instantiate kowhai_channel from spice/channel.spice")
+
+        text = [lines[0], f".include {self.header}"]
+        if supply is not None:
+            text.append(f".param vdd={supply:.9g}")
+        text += [f".include {self.netlist}"] + rest + [""]
+        return self.run(folder, name, "\n".join(text), records, figures)
+
+    def channel_f3db(self, supply=None):
+        """-3 dB frequency of the transistor channel in MHz, from the filter_ac bench."""
+        folder = "channel_ac" if supply is None else f"channel_ac_{millivolts(supply)}"
+        return self.bench("filter_ac", supply, folder, [], ["f3db_mhz"])["f3db_mhz"]
+
+    def channel_thd(self, supply=1.7):
+        """THD of the transistor channel in dBc, from the filter_thd bench's record and script."""
+        folder = f"channel_thd_{millivolts(supply)}"
+        return self.bench("filter_thd", supply, folder, ["thd_record.txt"], ["thd_dbc"])["thd_dbc"]
