@@ -55,7 +55,7 @@ channel: layout
 # EVERY BENCH AT EVERY CORNER
 corners: layout
 	@for corner in tt slow fast; do \
-		for bench in $(BENCHES); do \
+		for bench in $(BENCHES) model_check; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 		done; \
 	done
@@ -140,7 +140,7 @@ datasheet: layout-plot $(VENV)/ok
 			$(DATASHEET)/model_check.$(corner)/spec/model_check/$(corner)/model_response.txt \
 			--gm $(corner) $(DATASHEET)/input_gm.$(corner)/spec/input_gm/$(corner)/gm_record.txt) \
 		--step $(DATASHEET)/opamp_step.tt/spec/opamp_step/tt/step_record.txt \
-		--spectrum $$(ls $(DATASHEET)/filter_thd.tt/spec/filter_thd/tt*/thd_record.txt) \
+		--spectrum $(DATASHEET)/filter_thd.tt/spec/filter_thd/tt_vdd_1.7/thd_record.txt \
 			$(DATASHEET)/model_check.tt/spec/model_check/tt/model/long_record.txt
 
 # TESTS

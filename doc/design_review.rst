@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1 to R8 of that review are repaired in the schematic, the drawn core, its benches and the scripts that read the extraction (the last eight rows). The last two columns name the run that covers each finding and what that run shows. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named. Figures from before the core was drawn are from the schematic with estimated wire loads. Rows 1 to 11 and S1 give the figures of the first circuit on its schematic. Rows R1 to R8 were brought to the drawn core, and each of their figures says whether it comes from the schematic or the extraction.
+The plan of the channel was reviewed before any circuit was designed, by reading and hand calculation only. Findings 1 to 11 were fixed in the plan, and the first circuit was built to the fixed plan. A second review of the plan added the SAR sampling case (S1), which was then simulated on the first circuit. The first circuit was then reviewed as built, and cases R1 to R8 of that review are repaired in the schematic, the drawn core, its benches and the scripts that read the extraction (the last eight rows). The last two columns name the run that covers each finding and what that run shows. Each figure comes from ``signoff run signoff/kowhai.toml`` (report in build/signoff/kowhai) unless another command is named. Figures from before the core was drawn are from the schematic with estimated wire loads. Rows 1 to 11 and S1 give the figures of the first circuit on its schematic. Rows R1 to R8 were brought to the drawn core, and each of their figures says whether it comes from the schematic or the extraction. The drawn core and the plan of the model were reviewed last (R9, R10 and M1 to M5, the last seven rows). Their figures come from model_check on the extracted core, or from the unit tests where those are named.
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 85 C, passives low). The THD row runs every corner at 1.7 V.
 
@@ -135,5 +135,49 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
      - Only the NMOS stack is fed from vbp. The PMOS stack's sink stays an lvt copy of xmnd1. opamp_bias prints Vds - Vdsat of both at the follower's operating point at vdd/2, on the schematic, and project rows stack_source_margin and stack_sink_margin hold them above 0 at every corner.
      - opamp_bias at every corner and at the crossings (``make crossings``)
      - Source 0.285, 0.118 and 0.464 V, sink 0.602, 0.285 and 0.974 V (tt, slow, fast, ``signoff sim signoff/kowhai.toml opamp_bias --corner CORNER``). At fast with 1.7 V they are 0.270 and 0.792 V, at slow and 85 C 0.151 and 0.464 V (``signoff sim signoff/kowhai.toml opamp_bias --corner fast --at vdd=1.7`` and ``--corner slow --at temp=85``). The PMOS stack leaves the sink's drain at 0.39 V at slow, and an nfet_01v8 copy of vbn tried there kept 0.21 V, so the lvt copy is kept for its larger margin and because it ties the two stack currents together.
+   * - R9
+     - Five project rows whose bench holds kowhai_core, and so runs on its extraction (sar_kick, startup_late_bias, startup_slow_supply, channel_ugf, channel_pm), said "(schematic)" in their about text, so the report named the wrong source for their figures.
+     - minor
+     - Each of the five about texts names the extracted core. The stack margin rows, whose bench includes the subcells' own files, stay schematic. tests/test_row_sources.py reads every project row of signoff/kowhai.toml against its deck's includes, and a deck that includes spice/channel.spice or spice/opamp.spice must give "(extracted core)".
+     - tests/test_row_sources.py, ``make unit``
+     - Every project row names the netlist that its bench simulates. The test refuses copies of the configuration in which channel_ugf says "(schematic)", stack_source_margin says "(extracted core)" or sar_kick names no source.
+   * - R10
+     - values.csv's netlist column reads "schematic" for every row of this configuration of kind models, while each run's cells.spice holds the Magic extraction of kowhai_core, so a reader of values.csv alone takes the extracted rows for schematic ones.
+     - minor
+     - The README's results section says which rows run on the extraction, that values.csv's column reads otherwise for every row, and where the run's cells.spice shows the extraction. The column is signoff's and is left as it is.
+     - The README against a run's cells.spice
+     - build/signoff/kowhai/spec/model_check/tt/cells.spice, like every bench's, begins with "kowhai_core, extracted by Magic".
+   * - M1
+     - C1 and C2 read from the network's port admittances are wrong, because the inner node mid loads every port (12.0 pF for an 8.05 pF C2), which puts the model's f3dB about 33 % low.
+     - blocking
+     - scripts/block_params.py takes R1 and R2 at DC and C1 and C2 at 1 MHz each from its own terminal voltages and current, with v(xrc.mid) read, and the three port admittances that the four values give are compared with kowhai_rc's in project row model_rc (at most 0.2 %).
+     - model_check at every corner (model_rc); tests/test_block_params.py on an ideal network with an extra 0.5 pF on mid
+     - r1 = r2 = 2827.4, 3153.5 and 2508.8 ohm, c1 16.04, 17.92 and 14.24 pF, c2 8.03, 8.98 and 7.13 pF (tt, slow, fast), with the port admittances given back within 0.039, 0.043 and 0.034 %. On the ideal network the elements come back within 0.01 %, and C2 read from the inp admittance instead fails the test.
+   * - M2
+     - A model f3dB taken from a 10 mV step depends on the model's clock, because vin is interpolated between edges (27 % low at a 100 ns clock), and halving the sub-step does not show it.
+     - serious
+     - 1 mV tones at vdd/2, each amplitude from a single-bin DFT over whole periods after 2 us, relative to a 10 kHz tone, and bisection to 0.05 % at a 1 ns clock. The search is repeated at a 0.5 ns clock with 8 sub-steps a clock, so at half the sub-step (project row model_f3db_step, at most 0.2 %). The datasheet gives the clock rule of 20 times the highest input frequency.
+     - model_check at every corner; tests/test_model_tones.py (bisection on an analytic Butterworth response, a 1 mV tone under 0.9 V of DC on uneven steps); the model bench (f3dB of an ideal op-amp against the analytic value)
+     - The two searches end in the same bracket at every corner (4.8106, 3.8699 and 6.0747 MHz), so they agree within the 0.05 % of the search. The model bench reads 4.7208 MHz against the analytic 4.7206 MHz.
+   * - M3
+     - The first stage's state winds up on overload if it is clamped only where it drives vout, and its leak adds vout/a0 to an offset table that already holds the gain error.
+     - serious
+     - x is held within vout_min to vout_max after every sub-step and, inside each Runge-Kutta step, where it drives vout (without the second, vout settled 1.2 mV beyond vout_max). The first stage has no leak, and the static error is all in vos.
+     - the model bench (swing and recovery); model_check (overload_recovery_ns)
+     - The model bench reaches 1.72 and 0.08 V and returns within 1 mV of vdd/2 in 359 ns after 2 us at either rail, with a first stage twice the typical speed (1355 ns with the clamp removed). model_check reads 355, 435 and 285 ns of recovery from 2 us at vdd.
+   * - M4
+     - model_f3db barely sees the op-amp half of the model (-0.34 % for the fitted op-amp against an ideal follower), and the long record ran at each corner's supply while the THD row is at 1.7 V.
+     - serious
+     - A second parameter set at 1.7 V for the records. The model's THD against the transistors', each from a 7 us record at 1.7 V analysed by scripts/chan_tones.py over filter_thd's window, is project row model_thd (at most 3 dB).
+     - model_check at every corner (model_thd); tests/test_model_check.py on a behavioural op-amp of known wu, wp2, cin, vos and slew
+     - thd_error_db 1.34, 1.05 and 0.30 dB (model -61.46, -60.23 and -62.58 dBc against transistors -60.12, -59.18 and -62.89 dBc). On the behavioural channel the model is within 0.04 % in f3dB and 0.01 dB in THD.
+   * - M5
+     - The distortion tables missed the tone's span (0.25 to 1.45 V at 1.7 V) and the narrow gain features at the zener edges, wu alone could not match gain and phase with wp2 fixed, a constant vos could not carry the offset's move between the pairs, and an SFDR that counts DC reads -9 dBc.
+     - serious
+     - Tables from 0.2 V to vdd - 0.2 V in 25 mV steps. wu and wp2 solved together in closed form from the loop gain at 1 MHz and the phase margin, cin from the follower's input admittance, vos from a DC sweep, and a cubic through the points. SFDR excludes DC and is for nominal devices.
+     - model_check's table printout at every corner; tests/test_block_params.py (a behavioural follower's wu, vos and cin given back); tests/test_model_tones.py (SFDR of a record with a large DC term)
+     - At tt wu runs 80.4, 74.2 and 69.8 MHz and wp2 278, 208 and 145 MHz at 0.2, 0.9 and 1.6 V, cin 84.7, 59.9 and 124.8 fF, and vos -0.52, -0.40 and -0.31 mV. SFDR of the long record is 65.7, 63.1 and 65.1 dBc.
 
 The runs that showed findings 2 and 6 on the first circuit, and the failures met while R1 and R2 were repaired, are described in doc/failures.md. The figures of R1, R2 and R8 come from ``signoff run signoff/kowhai.toml``, except the crossings (``make crossings``) and the figures of the first circuit's stack reference, which came from an operating point of the power bench's circuit before the change.
+
+Two figures of the model plan were wrong, and the work follows the circuit instead. The tables hold 57, 53 and 61 points at 1.8, 1.7 and 1.9 V, not 53. One model_check takes about 5 CPU minutes at a 1.8 V corner, less at slow where the two parameter sets are one, not about 4, because under ngspice's hsa behaviour each of the op-amp's operating points goes through gmin stepping. The loop is swept from 100 kHz to 10 GHz, because ngspice spreads the points of a sweep to end exactly on its stop frequency, and only a span of whole decades keeps 1 MHz on a point.

@@ -6,22 +6,24 @@ module kowhai_channel #(
     parameter int  substeps = 8,       // RK4 steps per clock period
 
     // DEFAULT SET
-    parameter real rs = 100.0,         // ohm, source impedance, 100 ohm in the benches
-    parameter real r1 = 2.93e3,        // ohm, kowhai_rc alone at vdd/2, mid read, at DC
-    parameter real r2 = 2.93e3,        // ohm, kowhai_rc alone at vdd/2, mid read, at DC
-    parameter real c1 = 16e-12,        // F, kowhai_rc alone at vdd/2, mid read, at 1 MHz
-    parameter real c2 = 8.05e-12,      // F, kowhai_rc alone at vdd/2, mid read, at 1 MHz
-    parameter real slew_rise = 150e6,  // V/s, follower step, steepest rising slope
-    parameter real slew_fall = 150e6,  // V/s, follower step, steepest falling slope
-    parameter real vout_min = 0.05,    // V, follower with its input at 0 V
-    parameter real vout_max = 1.75,    // V, follower with its input at vdd
-    parameter int  table_points = 2,   // entries used in each table, 2 to 64
-    parameter real table_first = 0.2,  // V of vinp at entry 0
-    parameter real table_step = 1.4,   // V between entries
-    parameter real wu [64] = '{default: 4.7e8},    // rad/s, loop into 3 pF, 1 MHz gain and PM
-    parameter real wp2 [64] = '{default: 1.0e9},   // rad/s, loop into 3 pF, 1 MHz gain and PM
-    parameter real cin [64] = '{default: 70e-15},  // F, follower inp admittance at 1 MHz
-    parameter real vos [64] = '{default: 0.0}      // V, follower DC sweep, vout - vin
+    // Typical corner (model_check at tt, 1.8 V), tables reduced to their mid-range entries.
+    // A corner's full set is the kowhai_params.svh that model_check writes.
+    parameter real rs = 100.0,          // ohm, source impedance, 100 ohm in the benches
+    parameter real r1 = 2827.4,         // ohm, kowhai_rc alone at vdd/2, mid read, at DC
+    parameter real r2 = 2827.4,         // ohm, kowhai_rc alone at vdd/2, mid read, at DC
+    parameter real c1 = 16.038e-12,     // F, kowhai_rc alone at vdd/2, mid read, at 1 MHz
+    parameter real c2 = 8.032e-12,      // F, kowhai_rc alone at vdd/2, mid read, at 1 MHz
+    parameter real slew_rise = 272.6e6, // V/s, follower step, steepest rising slope
+    parameter real slew_fall = 507.5e6, // V/s, follower step, steepest falling slope
+    parameter real vout_min = 0.0039,   // V, follower with its input at 0 V
+    parameter real vout_max = 1.7984,   // V, follower with its input at vdd
+    parameter int  table_points = 2,    // entries used in each table, 2 to 64
+    parameter real table_first = 0.2,   // V of vinp at entry 0
+    parameter real table_step = 1.4,    // V between entries
+    parameter real wu [64] = '{default: 4.660e8},   // rad/s, loop into 3 pF, 1 MHz gain and PM
+    parameter real wp2 [64] = '{default: 1.306e9},  // rad/s, loop into 3 pF, 1 MHz gain and PM
+    parameter real cin [64] = '{default: 59.9e-15}, // F, follower inp admittance at 1 MHz
+    parameter real vos [64] = '{default: -0.40e-3}  // V, follower DC sweep, vout - vin
 ) (
     input  logic clk,
     input  real  vin,

@@ -4,6 +4,8 @@ kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of 
 
 The op-amp has complementary lvt input pairs whose total transconductance is held constant by an electronic zener. Two diode-connected replicas of the input devices and a control transistor fix the sum of the NMOS and PMOS gate-source voltages, so the loop gain and the compensation hold across the input range. A folded-cascode summing circuit with a floating current source drives a class-AB common-source output with cascoded Miller compensation. The class-AB diode stacks take their current from the bias block's vbp line, so the output quiescent current follows the 10 uA bias current through the translinear loops.
 
+A real-number SystemVerilog model of the channel, model/kowhai_channel.sv, serves chip-level simulation in Verilator, with its parameters taken from block runs at each corner. The channel's datasheet is doc/datasheet.md.
+
 ```
                           +------------------- C1 --------------------+
                           |                                           |
@@ -47,10 +49,72 @@ The figures below come from one `signoff run signoff/kowhai.toml` on this revisi
 | stack_sink_margin (project row) | at least 0 | 0.602 | 0.285 | 0.974 | V | schematic |
 | noise (stretch) | at most 120 | 163.8 | 147.2 | 192.7 | uVrms | extracted core |
 | gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | schematic, extracted wiring |
+| model_f3db | at most 3 | 0.126 | 0.092 | 0.256 | % | model against extracted core |
+| model_thd (project row) | at most 3 | 1.34 | 1.05 | 0.30 | dB | model against extracted core |
+| model_f3db_step (project row) | at most 0.2 | 0 | 0 | 0 | % | model |
+| model_rc (project row) | at most 0.2 | 0.039 | 0.043 | 0.034 | % | model against schematic network |
+| model_sfdr (stretch, reported only) | none | 65.7 | 63.1 | 65.1 | dBc | model |
 
 The same run judges the drawn core alone through `signoff run signoff/core.toml`, which ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and core_pm of 71.3, 70.0 and 69.3 degrees at tt, slow and fast. input_gm reads a switched input capacitance of 70.5, 62.8 and 76.8 fF peak to peak at tt, slow and fast against 80 fF, with the extracted wiring.
 
-Both stretch rows are missed. model_f3db and model_sfdr wait for the real-number model, which is not built yet. signoff/pending lists every open item with its reason, and `signoff run signoff/kowhai.toml` ends SIGNOFF OPEN.
+The netlist column of values.csv reads "schematic" for every row of signoff/kowhai.toml, a configuration of kind models, including the rows whose benches hold kowhai_core. Those benches simulate the Magic extraction all the same, as each run's cells.spice shows (build/signoff/kowhai/spec/BENCH/CORNER/cells.spice begins with "kowhai_core, extracted by Magic"), so the Source column above is the one to read, and values.csv is not to be read alone. model_check's rows compare the model with the transistor channel on the extracted core. model_rc compares the model's four network elements with kowhai_rc's schematic.
+
+The stretch rows noise and gm_flatness_stretch are missed (gm_flatness_stretch at slow only). signoff/pending lists every open item with its reason.
+
+## Model
+
+model/kowhai_channel.sv is a real-number SystemVerilog model of the channel for chip-level simulation in Verilator. It holds the channel's own circuit as equations: the source resistance, the network's four elements, and the op-amp as a follower with a unity-gain frequency, a second pole, slew limits, swing limits and a static error. The op-amp's loop gain (wu), second pole (wp2), input capacitance (cin) and static error (vos) are tables over its input voltage from 0.2 V to vdd - 0.2 V in 25 mV steps, so the model distorts through the same mechanisms as the transistors.
+
+    i1 = (vin - vmid) / (rs + r1)
+    i2 = (vmid - vinp) / r2
+    c1 d(vmid - vout)/dt      = i1 - i2
+    (c2 + cin(vinp)) dvinp/dt = i2
+    dx/dt    = clamp(wu(vinp) (vinp + vos(vinp) - vout), -slew_fall, slew_rise)
+    dvout/dt = wp2(vinp) (x - vout)
+
+Each rising edge of clk advances the model by the parameter tstep in 8 fixed Runge-Kutta sub-steps, with vin interpolated linearly from the previous edge. x is held within vout_min to vout_max after every sub-step, so it cannot wind up on overload. The first stage has no leak, and the static error, finite DC gain included, is all in vos. The tables are interpolated by a cubic (Catmull-Rom) through their points and held at their end values outside them. The first edge sets the state to the DC solution of the present vin.
+
+| Port | Type | Meaning |
+|---|---|---|
+| clk | input logic | each rising edge advances the model by tstep |
+| vin | input real | source voltage in V, behind the parameter rs |
+| vout | output real | output voltage in V |
+
+The clock must run at least 20 times faster than the highest frequency in vin, because the linear interpolation of vin is a first-order hold (1 ns covers the stop band up to 50 MHz). A user who wants samples at the SAR's rate reads vout at that rate and still clocks the model fast. The module's default parameters are the tt set with each table reduced to its middle entry. The full set of a corner is the header kowhai_params.svh that model_check writes into its run folder (build/signoff/kowhai/spec/model_check/CORNER/), with one macro for the corner's own supply and one for 1.7 V:
+
+    `include "kowhai_params.svh"
+    kowhai_channel #(`KOWHAI_PARAMS_CORNER, .tstep(1e-9)) channel (.clk(clk), .vin(vin), .vout(vout));
+
+`make model-test` lints the model and both model benches with `verilator --lint-only -Wall`, then builds and runs tests/model/tb_kowhai_channel.sv, a self-checking bench of the model alone that `make unit` runs: the f3dB of an ideal op-amp against the analytic Sallen-Key value (within 0.2 %), unequal slew rates in both orders, the swing limits and the recovery from 2 us at each rail (under 1 us), the DC output at points of an unequal offset table, and the f3dB at half the sub-step.
+
+### model_check
+
+model_check is the command bench that gives the model its parameters and compares it with the transistors (scripts/model_check.py, with scripts/block_params.py for the block runs and scripts/model_tones.py for the measurements). At each corner it writes its decks into the run folder with the corner's header and netlist, so kowhai_core is its extraction there as in every other bench, and runs ngspice on one thread:
+
+| Parameters | Block run, at the corner's supply and again at 1.7 V |
+|---|---|
+| r1, r2, c1, c2 | kowhai_rc alone at vdd/2, each element from its own terminal voltages and current with v(xrc.mid) read: R at DC, C at 1 MHz; the four values must give back the three port admittances at 1 MHz (row model_rc) |
+| wu, wp2 | the op-amp's loop into 3 pF, opened as opamp_loop opens it, at each table point; both solved together in closed form so that the model's loop wu wp2 / (s (s + wp2)) has the measured gain at 1 MHz and the measured phase margin |
+| cin | the follower's inp admittance at 1 MHz at each table point, in the same deck |
+| vos, vout_min, vout_max | the follower swept from 0 V to vdd in 25 mV steps: vout - vin at the table points, vout at 0 V and at vdd |
+| slew_rise, slew_fall | the follower step of opamp_step, steepest slope of each edge over 1 ns |
+
+It then writes the header, builds the model and its bench model/kowhai_channel_run.sv with Verilator in the run folder, and runs it. The model's f3dB comes from 1 mV tones at vdd/2, each amplitude from a single-bin DFT over whole periods after 2 us, relative to a 10 kHz tone, with the -3.01 dB point found by bisection to 0.05 % at a 1 ns clock, and again at a 0.5 ns clock with the same 8 sub-steps a clock (row model_f3db_step). The transistors' f3dB and THD come from benches/filter_ac.spice and benches/filter_thd.spice themselves, run as decks that include the corner's header and netlist, so the channel is kowhai_channel from spice/channel.spice. The model's THD is taken from its own 7 us record at 1.7 V by scripts/chan_tones.py over the window of filter_thd. Every failed step stops the bench with a non-zero exit, and the run folder keeps the decks, logs, records, the header and the Verilator build. One run takes about 5 CPU minutes at a 1.8 V corner.
+
+| Figure | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| model_f3db_mhz | 4.8106 | 3.8699 | 6.0747 | MHz |
+| transistor_f3db_mhz | 4.8045 | 3.8664 | 6.0592 | MHz |
+| f3db_error_pct (row model_f3db, at most 3) | 0.126 | 0.092 | 0.256 | % |
+| model_thd_dbc, 1.7 V | -61.46 | -60.23 | -62.58 | dBc |
+| transistor_thd_dbc, 1.7 V | -60.12 | -59.18 | -62.89 | dBc |
+| thd_error_db (row model_thd, at most 3) | 1.34 | 1.05 | 0.30 | dB |
+| sfdr_dbc, long record (stretch row model_sfdr) | 65.7 | 63.1 | 65.1 | dBc |
+| long_thd_dbc, long record | -61.46 | -60.23 | -62.58 | dBc |
+| overload_recovery_ns | 355 | 435 | 285 | ns |
+| rc_admittance_error_pct (row model_rc, at most 0.2) | 0.039 | 0.043 | 0.034 | % |
+
+The transistor f3dB that model_check prints equals filter_ac's at the same corner, and its transistor THD equals filter_thd's (compare the results table above, from the same `signoff run`), because both come from the same decks. The long record is 65,536 samples of vout at 10 MS/s after 20 us, a tone of 6553 cycles (about 1.000 MHz, 1.2 Vpp at 0.85 V) with the 1.7 V set, rectangular window, and SFDR excludes DC. The op-amp moves the model's f3dB by only a fraction of a percent (kowhai-drive architecture, Model and faults), so model_f3db checks Rs, the network and cin, and the op-amp's tables are checked by model_thd. The model reads about 1 dB less distortion than the transistors at tt and slow, and 0.3 dB more at fast.
 
 ## Crossings and mismatch
 
@@ -135,8 +199,9 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | sar_kick | channel at 1.35 V switched onto a 3 pF capacitor precharged to 0.35 V through transmission gates; vout and the sampled node against a 1 mV band | settle_ns |
 | powerup_late_bias | supply ramp over 1 us, bias current 2 us later; time from the bias reaching 90 % to vout within 10 mV of its input | startup_us |
 | powerup_slow_supply | supply, bias current and input level ramped together over 100 us; time from the supply reaching 90 % to vout within 10 mV of its input, 0 if it already follows | startup_us |
+| model_check | command bench: block runs give the model's parameters, the model runs in Verilator against the transistor channel (see Model) | f3db_error_pct, thd_error_db, f3db_step_pct, rc_admittance_error_pct, sfdr_dbc |
 
-THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. These scripts use the Python standard library only and are tested in tests/.
+THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. scripts/model_tones.py takes the model's tone amplitudes, its f3dB by bisection, and the SFDR and THD of its long record by an FFT, and scripts/block_params.py reads the block runs of model_check. These scripts use the Python standard library only and are tested in tests/, the block runs on behavioural and ideal circuits of known answers.
 
 Every bench that holds kowhai_core simulates its extraction, in which Magic renumbers the devices, so a bench on the core probes nets only. Device figures of the core (the output stage's quiescent current and stack margins, the summing branch currents) come from opamp_bias, which stays on the schematic.
 
@@ -149,7 +214,8 @@ The project needs:
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at every corner and holds each figure to the specification. Only a run that ends SIGNOFF PASS is signed off.
 - ngspice 45 and the SKY130 PDK (sky130A under $PDK_ROOT).
 - KLayout's Python module under $PYTHON_EXE, which runs layout/core.py, and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
-- Python 3 with venv. `make test` installs pytest into build/venv from PyPI.
+- Verilator 5 (`verilator --binary --timing`), which builds and runs the model, and a C++ compiler for it.
+- Python 3 with venv. `make test` installs pytest and matplotlib into build/venv from PyPI. The plotting script of the datasheet runs there.
 
 | Command | What it does |
 |---|---|
@@ -161,7 +227,9 @@ The project needs:
 | `make mismatch` | 30 mismatch samples at slow on the channel and op-amp benches, and the offset bench on 300 samples at each corner, by sweeps/mismatch.toml; fails at the end if a sample missed a row |
 | `make wiring` | extraction of the core, then the input stage's wiring list benches/input_wiring.spice |
 | `make budgets` | extraction of the core, then the capacitance budget table |
-| `make test` | the open items, the layout, a check that the input stage's wiring list is that of the current layout, the budget table, `signoff run` on every configuration in signoff/, and the unit tests |
+| `make model-test` | lint of the model and its benches, then the model's self-checking bench |
+| `make datasheet` | filter_ac, input_gm and model_check at every corner, opamp_step at tt and filter_thd at tt and 1.7 V through `signoff sim`, then the datasheet's curves in doc/plots from scripts/datasheet_plots.py and the picture of the drawn core |
+| `make test` | the open items, the layout, a check that the input stage's wiring list is that of the current layout, the budget table, `signoff run` on every configuration in signoff/, the model bench and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
 

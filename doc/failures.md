@@ -152,3 +152,19 @@ DC sweeps of the worst samples show what is left. The input offset moves from th
 ## Miller capacitors against the hot crossings
 
 channel_ugf missed 50 MHz at slow_hot (46.8 MHz) and fast_rchigh (48.2 MHz) on the extracted core. Miller capacitors of 0.41 pF (14.4 um squares) in place of 0.5 pF, tried on a copy, gave 55.5 and 56.9 MHz there and 1.1 dB more THD, but the op-amp's phase margin fell to 58.9 degrees at slow and 52.6 degrees at slow_rclow, against 55 degrees. The capacitors stay at 0.5 pF and the two crossings stay listed.
+
+## Model output beyond its swing limit
+
+The first model clamped x to vout_min and vout_max only after each Runge-Kutta sub-step. The inner stages of a step could still carry x past its limit, and vout then settled about 1.2 mV beyond vout_max (1.7512 V against 1.75 V), which the model bench's swing check caught. x is now held at its limits inside each step as well, where it drives vout, so vout settles on the limit and normal operation is unchanged.
+
+## Model f3dB from a DFT that took in the DC level
+
+The model bench's first f3dB search took each tone's amplitude from a DFT over a window that was whole periods in time but not a whole number of clock samples. The 0.9 V DC level under the 1 mV tone leaked into the bin, and the f3dB read about 6 % low. The bench now subtracts the window's mean before the DFT. scripts/model_tones.py avoids the same leak by resampling whole periods onto a uniform grid, and its tests hold a 1 mV tone under 0.9 V of DC on a grid that does not divide the period.
+
+## Reference tone cut short
+
+The first model_check at tt stopped with "window 2e-06 to 0.000102 s is outside the record": the 10 kHz reference tone was recorded every 25 clocks, and the run ended four clocks after the window, before the last recorded sample that the window needed. Each tone now runs two recording intervals past its window.
+
+## The 1 MHz point of the loop sweep
+
+A loop sweep of 40 points a decade from 100 kHz to 2 GHz put its nearest point at 1.00055 MHz, because ngspice spreads the points of a sweep to end exactly on its stop frequency. The sweep now ends on a whole decade (10 GHz), which keeps 1 MHz on a point, and the single-frequency readings use three points (ac lin 3), since ngspice gives one point for two.
