@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import transient
+from script_runs import figures, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "chan_tones.py"
@@ -31,13 +32,7 @@ def total(*parts):
     return lambda t: sum(part(t) for part in parts)
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+run = runner(SCRIPT)
 
 
 # THD

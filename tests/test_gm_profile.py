@@ -1,9 +1,8 @@
-import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from script_runs import figures, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "gm_profile.py"
@@ -30,13 +29,7 @@ def bumps(*peaks, base=0.5e-3):
     return gm
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+run = runner(SCRIPT)
 
 
 def profile(record, mid=0.9, low=0.2, high=1.6):

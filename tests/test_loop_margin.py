@@ -1,10 +1,9 @@
 import math
-import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from script_runs import figures, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "loop_margin.py"
@@ -48,13 +47,7 @@ def two_pole_answer(dc_gain, first, second):
     return unity, margin
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+run = runner(SCRIPT)
 
 
 def margins(*args):

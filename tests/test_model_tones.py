@@ -2,14 +2,13 @@ import cmath
 import importlib.util
 import math
 import random
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 import transient
+from script_runs import figures, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "model_tones.py"
@@ -45,13 +44,7 @@ def write_uniform(path, values, rate=LONG_RATE, begin=20e-6):
     return path
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+run = runner(SCRIPT)
 
 
 def butterworth_db(f3db):

@@ -1,12 +1,11 @@
 import math
-import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from transient import write_record
+from script_runs import figures, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "settle.py"
@@ -24,13 +23,7 @@ def steps(first, second, split):
     return lambda t: first(t) if t < split else second(t)
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+run = runner(SCRIPT)
 
 
 def first_order_ns(tau, size):
