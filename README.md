@@ -116,6 +116,8 @@ It then writes the header, builds the model and its bench model/kowhai_channel_r
 
 The transistor f3dB that model_check prints equals filter_ac's at the same corner, and its transistor THD equals filter_thd's (compare the results table above, from the same `signoff run`), because both come from the same decks. The long record is 65,536 samples of vout at 10 MS/s after 20 us, a tone of 6553 cycles (about 1.000 MHz, 1.2 Vpp at 0.85 V) with the 1.7 V set, rectangular window, and SFDR excludes DC. The op-amp moves the model's f3dB by only a fraction of a percent (kowhai-drive architecture, Model and faults), so model_f3db checks Rs, the network and cin, and the op-amp's tables are checked by model_thd. The model reads about 1 dB less distortion than the transistors at tt and slow, and 0.3 dB more at fast.
 
+The model has no output impedance. Its response follows the transistors' within 0.4 dB up to 24 MHz, but above about 30 MHz the transistors' response turns up again through R1, C1 and the op-amp's rising closed-loop output impedance (-34.1 dB at 42 MHz at tt), while the model keeps falling (-38.8 dB), so it overstates the stop band's rejection there (`make datasheet`, doc/datasheet.md).
+
 ## Crossings and mismatch
 
 `make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. On the extracted core every binding row holds at the five crossings of the ranges except f3db at the four crossings of a passive corner with the other end of the temperature range (3.64 to 6.43 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, and channel_ugf with hot transistors and high passives (46.8 MHz at slow_hot and 48.2 MHz at fast_rchigh). On 30 mismatch samples at slow every row holds except THD, which misses -55 dBc on 4 samples (worst -51.3 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.18 mV at any corner. All of these misses are open items.

@@ -80,6 +80,8 @@ The offset sigma on 300 samples is at most 3.18 mV at any corner (`make mismatch
 
 Frequency response of the channel at tt, slow and fast: the transistors' .ac (lines, filter_ac) and the model's 1 mV tones (markers, model_check), from `make datasheet`.
 
+The model follows the transistors within 0.4 dB up to 24 MHz. Above about 30 MHz the transistors' response turns up again, to a least gain of -34.1, -35.4 and -30.9 dB (tt, slow, fast) and -30.0, -30.2 and -26.8 dB at 100 MHz, because the op-amp's closed-loop output impedance rises with frequency and the input reaches vout through R1 and C1. The model's op-amp output has no impedance, so the model keeps falling and reads 4 to 7 dB too much rejection at 42 MHz (-38.8 against -34.1 dB at tt). Stop-band leakage above 30 MHz must be taken from the transistors.
+
 ![Step response](plots/step_response.png)
 
 The op-amp as a follower into 3 pF, 0.35 V to 1.35 V and back, at tt (opamp_step, extracted core).
