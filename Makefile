@@ -118,9 +118,10 @@ model-lint:
 	$(VERILATOR) --lint-only -Wall -Itests/cases/model --top-module kowhai_channel_run model/kowhai_channel.sv model/kowhai_channel_run.sv
 
 model-test: model-lint
+	@mkdir -p $(MODEL_BUILD)
 	$(VERILATOR) --binary --timing -Wall --build-jobs 1 --Mdir $(MODEL_BUILD)/unit -o tb_kowhai_channel \
-		--top-module tb_kowhai_channel model/kowhai_channel.sv tests/model/tb_kowhai_channel.sv >$(MODEL_BUILD).unit.log 2>&1 || \
-		{ cat $(MODEL_BUILD).unit.log; exit 1; }
+		--top-module tb_kowhai_channel model/kowhai_channel.sv tests/model/tb_kowhai_channel.sv >$(MODEL_BUILD)/unit.log 2>&1 || \
+		{ cat $(MODEL_BUILD)/unit.log; exit 1; }
 	$(MODEL_BUILD)/unit/tb_kowhai_channel
 
 # DATASHEET
