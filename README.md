@@ -235,4 +235,4 @@ The project needs:
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
 
-Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted faults are under tests/faults/. One moves the Miller capacitors to the summing outputs gp and gn in the schematic and in the drawn core alike, so that LVS still matches, and `signoff run signoff/kowhai.toml` expects spec:phase_margin to fail with it (50.6 degrees at slow on the extraction). The other wires the last inp finger of the lower NMOS pair row to the other drain, and `signoff run signoff/core.toml` expects LVS to fail. The third, tests/faults/c1_to_vss.patch, returns C1 of the Sallen-Key to vss in spice/channel.spice, so the transistor channel becomes a buffered two-pole RC ladder while the model, whose parameters come from kowhai_rc and the op-amp alone, keeps its cutoff. `signoff run signoff/kowhai.toml` expects spec:model_f3db to fail with it. On a patched copy, `signoff sim signoff/kowhai.toml model_check` reads a transistor f3dB of 1.933, 1.556 and 2.445 MHz and an f3db_error_pct of 148.8, 148.8 and 148.5 % at tt, slow and fast.
+Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted faults are under tests/faults/. One moves the Miller capacitors to the summing outputs gp and gn in the schematic and in the drawn core alike, so that LVS still matches, and `signoff run signoff/kowhai.toml` expects spec:phase_margin to fail with it (50.7 degrees at slow on the extraction). The other wires the last inp finger of the lower NMOS pair row to the other drain, and `signoff run signoff/core.toml` expects LVS to fail. The third, tests/faults/c1_to_vss.patch, returns C1 of the Sallen-Key to vss in spice/channel.spice, so the transistor channel becomes a buffered two-pole RC ladder while the model, whose parameters come from kowhai_rc and the op-amp alone, keeps its cutoff. `signoff run signoff/kowhai.toml` expects spec:model_f3db to fail with it, and its fault run reads 148.5 to 148.8 % over the three corners. On a patched copy, `signoff sim signoff/kowhai.toml model_check` reads a transistor f3dB of 1.933, 1.556 and 2.445 MHz and an f3db_error_pct of 148.8, 148.8 and 148.5 % at tt, slow and fast.
