@@ -181,3 +181,5 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
 The runs that showed findings 2 and 6 on the first circuit, and the failures met while R1 and R2 were repaired, are described in doc/failures.md. The figures of R1, R2 and R8 come from ``signoff run signoff/kowhai.toml``, except the crossings (``make crossings``) and the figures of the first circuit's stack reference, which came from an operating point of the power bench's circuit before the change.
 
 Two figures of the model plan were wrong, and the work follows the circuit instead. The tables hold 57, 53 and 61 points at 1.8, 1.7 and 1.9 V, not 53. One model_check takes about 5 CPU minutes at a 1.8 V corner, less at slow where the two parameter sets are one, not about 4, because under ngspice's hsa behaviour each of the op-amp's operating points goes through gmin stepping. The loop is swept from 100 kHz to 10 GHz, because ngspice spreads the points of a sweep to end exactly on its stop frequency, and only a span of whole decades keeps 1 MHz on a point.
+
+One limit of the plan's model was found after the rows above and is left open. The model's op-amp output has no impedance, so the input's path through R1 and C1 to vout, which the transistors' rising closed-loop output impedance lets through above about 30 MHz, is missing. The model follows the transistors within 0.4 dB up to 24 MHz and reads 4 to 7 dB more rejection at 42 MHz (-38.8 against -34.1 dB at tt, ``make datasheet``). No row covers the stop band above 30 MHz, and the item stays in signoff/pending.

@@ -154,3 +154,4 @@ These items of signoff/pending are open, each with its best figure.
 | THD on mismatch samples | 4 of 30 samples at slow above -55 dBc, worst -51.3 dBc | the untrimmed offset moves between the two pairs' across the zener edges |
 | Output noise (stretch) | 147 to 193 uVrms against 120 | the summing circuit's folding sources referred through a gm of 0.5 to 0.6 mS |
 | gm flatness (stretch) | 10.7 % at slow against 10 % | the zener reference was set for THD at 1.7 V |
+| Model's stop band above 30 MHz | -38.8 dB against the transistors' -34.1 dB at 42 MHz at tt | the model's op-amp has no output impedance (see Curves) |
