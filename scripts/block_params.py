@@ -177,6 +177,8 @@ class BlockRuns:
             raise BlockError(f"{', '.join(missing)} not set")
         return cls(*(os.environ[name] for name in names))
 
+    # A deck's own .param vdd comes after the header's and overrides it, which gives the 1.7 V set
+    # at every corner.
     def deck(self, title, body, spice=()):
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {self.root / 'spice' / name}" for name in spice]
@@ -241,10 +243,10 @@ class BlockRuns:
         middle = supply / 2
         omega = 2 * math.pi * PROBE_HZ
         body = [
-            f".param supply={supply:.9g}",
-            f"vin in 0 dc {{supply/2+{RC_OFFSET:g}}} ac 0",
-            f"vinp inp 0 dc {{supply/2-{RC_OFFSET:g}}} ac 0",
-            "vout out 0 dc {supply/2} ac 0",
+            f".param vdd={supply:.9g}",
+            f"vin in 0 dc {{vdd/2+{RC_OFFSET:g}}} ac 0",
+            f"vinp inp 0 dc {{vdd/2-{RC_OFFSET:g}}} ac 0",
+            "vout out 0 dc {vdd/2} ac 0",
             "xrc in inp out 0 kowhai_rc",
             ".save v(in) v(inp) v(out) v(xrc.mid) i(vin) i(vinp) i(vout)",
             ".control",
@@ -298,8 +300,8 @@ class BlockRuns:
 
     def follower_lines(self, supply, source, inverting="out"):
         return [
-            f".param supply={supply:.9g}",
-            "vdd vdd 0 {supply}",
+            f".param vdd={supply:.9g}",
+            "vdd vdd 0 {vdd}",
             f"ib vdd ibias {BIAS_CURRENT}",
             f"vin in 0 {source}",
             f"rs in inp {SOURCE_OHMS:g}",
