@@ -183,3 +183,31 @@ The runs that showed findings 2 and 6 on the first circuit, and the failures met
 Two figures of the model plan were wrong, and the work follows the circuit instead. The tables hold 57, 53 and 61 points at 1.8, 1.7 and 1.9 V, not 53. One model_check takes about 5 CPU minutes at a 1.8 V corner, less at slow where the two parameter sets are one, not about 4, because under ngspice's hsa behaviour each of the op-amp's operating points goes through gmin stepping. The loop is swept from 100 kHz to 10 GHz, because ngspice spreads the points of a sweep to end exactly on its stop frequency, and only a span of whole decades keeps 1 MHz on a point.
 
 One limit of the plan's model was found after the rows above and is left open. The model's op-amp output has no impedance, so the input's path through R1 and C1 to vout, which the transistors' rising closed-loop output impedance lets through above about 30 MHz, is missing. The model follows the transistors within 0.4 dB up to 24 MHz and reads 4 to 7 dB more rejection at 42 MHz (-38.8 against -34.1 dB at tt, ``make datasheet``). No row covers the stop band above 30 MHz, and the item stays in signoff/pending.
+
+Review of the landed model and of the narrow mode
+-------------------------------------------------
+
+The landed model and the plan beyond the specification (the narrow cutoff, the model's modes, stop band and harmonics, the drawn network) were reviewed next, cases R11 and N1 to N6. Their figures come from ``signoff run signoff/kowhai.toml`` on the extracted core unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 16 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+     - What the run shows today
+   * - R11
+     - The locked noise row and the three offset rows said "(schematic)" in their about text, while their benches run on the extracted core.
+     - minor
+     - The locked rows' about texts name the extracted core, and signoff/kowhai.limits.toml is copied from the lock again, unchanged.
+     - ``signoff lock``
+     - LOCK PASS, with no locked file missing or changed.
+   * - N1
+     - Magic counts each MIM about 4.5 % high, from the met4 strap over the met3 plate, which capm shields in reality. Once kowhai_rc runs from its extraction, f3dB at slow would fall to about 3.71 MHz against 3.75 MHz, and centring on that extraction would put the real network about 4 % high.
+     - blocking
+     - Open, because the network is not drawn yet and runs as a schematic. Once it is drawn, the top plates are strapped on met4 over their via3 rows only, or the in-footprint met4-to-met3 coupling is removed from the project's own extraction by a committed script. Listed in signoff/pending.
+     - To come with the drawn network: a test that extracts one drawn unit MIM and prints it against the card's value, and f3db and f3db_narrow at every corner on the drawn network.
+     - Nothing yet. The network of today's runs is the schematic with fixed wire loads.
