@@ -5,11 +5,13 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 vin src 0 dc 0.35
 rs src in 100
+.param narrow=0
+vnarrow narrow 0 {narrow*vdd}
 
 * CHANNEL
 * kowhai_channel as built, with the follower's feedback opened at inn
 xamp vdd 0 ibias inp inn out kowhai_opamp
-xrc in inp out 0 kowhai_rc
+xrc in inp out vdd 0 narrow kowhai_rc
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 * LOOP BREAK

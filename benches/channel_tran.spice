@@ -11,7 +11,9 @@ vlevel src tone1 pwl 0 0 1u {vdd/2}
 vtone1 tone1 tone2 sin(0 0.15 1meg 6u)
 vtone2 tone2 0 sin(0 0.15 20meg 6u)
 rs src vin 100
-xch vdd 0 ibias vin vout kowhai_channel
+.param narrow=0
+vnarrow narrow 0 pwl 0 0 1u {narrow*vdd}
+xch vdd 0 ibias vin vout narrow kowhai_channel
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .control

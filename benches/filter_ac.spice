@@ -5,7 +5,9 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 vsig src 0 dc {vdd/2} ac 1
 rs src vin 100
-xch vdd 0 ibias vin vout kowhai_channel
+.param narrow=0
+vnarrow narrow 0 {narrow*vdd}
+xch vdd 0 ibias vin vout narrow kowhai_channel
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .control

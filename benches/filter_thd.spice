@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 vsig src 0 dc {vdd/2} sin({vdd/2} 0.6 1meg 0 0 0)
 rs src vin 100
-xch vdd 0 ibias vin vout kowhai_channel
+vnarrow narrow 0 0
+xch vdd 0 ibias vin vout narrow kowhai_channel
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 * Tight tolerances keep the integration error near -100 dBc.

@@ -11,7 +11,8 @@ vbias bias ibias 0
 * The level ramps with the supply.
 vlevel src 0 pwl 0 0 1u {vdd/2}
 rs src vin 100
-xch vdd 0 ibias vin vout kowhai_channel
+vnarrow narrow 0 0
+xch vdd 0 ibias vin vout narrow kowhai_channel
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 
 .control

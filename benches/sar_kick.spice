@@ -9,7 +9,8 @@ vsrc src 0 1.35
 rs src vin 100
 
 * CHANNEL
-xdut vdd 0 ibias vin out kowhai_channel
+vnarrow narrow 0 0
+xdut vdd 0 ibias vin out narrow kowhai_channel
 cwire out 0 20f
 
 * SAR SAMPLING CAPACITOR

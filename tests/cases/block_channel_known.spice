@@ -1,5 +1,5 @@
 * Ideal channel of known response: an RC low-pass whose resistor follows vdd, then a cubic output
-.subckt kowhai_channel vdd vss ibias vin vout
+.subckt kowhai_channel vdd vss ibias vin vout narrow
 rin ibias vss 10k
 r1 vin n {1000*vdd}
 c1 n vss 10p

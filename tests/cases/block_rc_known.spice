@@ -1,5 +1,5 @@
 * Sallen-Key network of known ideal elements, with a load on the inner node
-.subckt kowhai_rc in inp out vss
+.subckt kowhai_rc in inp out vdd vss narrow
 r1 in mid 3100
 r2 mid inp 2700
 c1 mid out 16.07p
