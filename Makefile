@@ -1,7 +1,7 @@
 CONFIG  := signoff/kowhai.toml
 CORNER  ?= tt
 CHANNEL := filter_ac channel_tran filter_thd power
-BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step opamp_bias input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply
+BENCHES := $(CHANNEL) filter_noise opamp_loop channel_loop opamp_step opamp_bias input_gm zener_loop offset sar_kick powerup_late_bias powerup_slow_supply filter_thd_narrow mode_change rc_switches
 CROSSINGS := slow_hot fast_cold fast_low slow_rclow fast_rchigh
 CROSS_CONFIG := sweeps/crossings.toml
 CROSS_OUT := build/crossings

@@ -1,5 +1,6 @@
 kowhai_input gm and input capacitance against common mode
 .include $ROOT/spice/input_stage.spice
+.include $ROOT/spice/rc_network.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -19,6 +20,12 @@ vdp sp cm dc 0 ac 1
 vdn sn cm dc 0 ac 1
 rsp sp inp 100
 rsn sn inn 100
+
+* NETWORK
+* kowhai_rc in the normal mode as the channel places it, out on inn. Its ports all follow the
+* common mode, so its own capacitance to vss joins the input capacitance read below.
+vnarrow narrow 0 0
+xrc sp inp inn vdd 0 narrow kowhai_rc
 
 * FOLDING NODES
 * Held at the summing circuit's levels
