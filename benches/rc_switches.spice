@@ -33,14 +33,29 @@ let s2 = v(xrc.bank2)/1u
 let s1_ohm = vecmax(s1)
 let s1_worst_v = vecmax(v(level)*(s1 ge s1_ohm))
 let s2_ohm = vecmax(s2)
-print s1_ohm s1_worst_v s2_ohm
+set s1_ohm = $&s1_ohm
+set s1_worst_v = $&s1_worst_v
+set s2_ohm = $&s2_ohm
+
+* BANKS IN PLACE
+* In the normal mode each bank sits at its own node. Otherwise the probe currents above went
+* into a node of their own, and the figures are withheld.
+alter vnarrow dc = 0
+alter itest1 dc = 0
+alter itest2 dc = 0
+op
+let bank_error_mv = (abs(v(xrc.bank1) - v(level)) + abs(v(xrc.bank2) - v(level)))*1e3
+if bank_error_mv < 1
+  echo "s1_ohm = $s1_ohm"
+  echo "s1_worst_v = $s1_worst_v"
+  echo "s2_ohm = $s2_ohm"
+else
+  echo "rc_switches: bank1 and bank2 are not at mid and inp in the normal mode"
+end
 
 * JUNCTIONS IN NORMAL MODE
 * Capacitance into inp and into mid at 100 kHz against level. A variable keeps six digits, so
 * each point is taken against the first before it is stored.
-alter vnarrow dc = 0
-alter itest1 dc = 0
-alter itest2 dc = 0
 alter vlevel dc = 0.25
 ac lin 1 100k 100k
 let inp_value = -imag(i(vinp))/(2*pi*100k)*1e15
