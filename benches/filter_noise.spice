@@ -21,6 +21,7 @@ let noise_uvrms = onoise_total*1e6
 print noise_uvrms
 
 * SHARES
+* The op-amp's share is what is left, so it holds the narrow switches and their inverters too.
 let network_sq = onoise_total_r.xch.xrc.xr1.rbody^2 + onoise_total_r.xch.xrc.xr1.rhead^2 + onoise_total_r.xch.xrc.xr2.rbody^2 + onoise_total_r.xch.xrc.xr2.rhead^2
 let source_sq = onoise_total_rs^2
 let noise_rc_uvrms = sqrt(network_sq)*1e6
