@@ -21,16 +21,15 @@ xc1nb mid bank1 sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 xc2n inp bank2 sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 
 * MODE INVERTERS
-* normal is high in the normal mode, engage in the narrow mode. About 2 ns into S1's gates.
+* normal is high in the normal mode, engage in the narrow mode
 xmn1 normal narrow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 normal narrow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 engage normal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 engage normal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * S1
-* Peak 87 ohm near 0.95 V at slow against 100. Near mid-rail the NMOS loses its overdrive to body
-* effect, so the PMOS carries most of it. Six fingers, three drain strips on bank1, whose
-* junctions load mid in the normal mode.
+* Peak 87 ohm near 0.95 V at slow against 100, where the NMOS has lost its overdrive to body
+* effect. Six fingers, three drain strips on bank1, whose junctions load mid in the normal mode.
 xms1n bank1 engage out vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xms1p bank1 normal out vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=21.75 as=29 pd=151.74 ps=202.32
 
