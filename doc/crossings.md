@@ -65,7 +65,7 @@ The misses:
 
 - f3db and f3db_narrow miss at the four crossings that pair a passive corner with the other end of the temperature range. With passives high at 85 C the normal mode reads 3.67 and 3.61 MHz and the narrow mode 1.86 and 1.84 MHz. With passives low at 0 C the normal mode reads 6.25 and 6.34 MHz and the narrow mode 3.20 and 3.23 MHz. The normal mode spans a ratio of 1.76 over those four points and the narrow mode 1.76 as well, against the windows' 1.67. Most of it is the R C of the untrimmed res_high_po and cap_mim_m3_1 over temperature, so no centring fits them all. Both modes share R1 and R2 and are centred together, 2.1 % inside their windows at the locked corners that bind them (the normal mode at slow, the narrow mode at fast), and at these crossings the narrow mode misses by 0.7 to 3.3 % and the normal mode by 0.02 to 3.7 %.
 - channel_ugf reads 46.9 MHz at slow_hot and 48.2 MHz at fast_rchigh, and channel_ugf_narrow 49.5 MHz at slow_hot. All three are hot with high passives. The input gm falls by about a quarter from 0 to 85 C on the fixed 10 uA bias current, and the larger C1 loads the output. The narrow mode reads 2.6 MHz more than the normal mode at slow_hot. Cutting the Miller capacitors from 0.5 to 0.41 pF, tried on a copy of an earlier revision (xcc1 and xcc2 at 14.4 um), gave 55.5 and 56.9 MHz in the normal mode, but the op-amp's phase margin then fell to 52.6 degrees at slow_rclow, so that change was not made.
-- switch_s2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low, against 120 ohm. Both are hot at 1.7 V, where the nfet_01v8's mobility falls and its gate drive is least. S2 is 15 um wide so that its drain junction on inp stays small in the normal mode; at 18 um it would hold 120 ohm at both crossings, and the narrow f3dB would move up by about 0.05 %, which the narrow mode's 2.1 % margin at fast can spare. That change is not made yet.
+- switch_s2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low, against 120 ohm. Both are hot at 1.7 V, where the nfet_01v8's mobility falls and its gate drive is least. S2 is 15 um wide so that its drain junction on inp stays small in the normal mode. At 18 um, run on the same revision (`signoff sim` of rc_switches at the two crossings and at the locked corners, filter_ac at the locked corners), S2 reads 111.0 ohm at slow_hot and 101.0 ohm at fast_low, but inp_junction_slope rises to 4.45 fF/V at slow and 4.59 fF/V at slow_hot against 5, and the narrow mode's margin at fast falls from 2.12 to 2.05 %. The 15 um device was kept for the slope's margin.
 - power is held at tt only, and reads 3.69 mW at fast_rchigh because `--corner` applies it there (3.69 mW at the locked fast corner too).
 - noise, noise_narrow and gm_flatness_stretch are stretch rows, already missed at the locked corners. The narrow mode reads 5 to 10 % less than the normal mode.
 
