@@ -12,15 +12,16 @@ module kowhai_channel_run;
 
   // MODELS
   logic [2:0] clocks;  // corner, fine, low
+  logic narrow;
   real vin;
   real vout_corner, vout_fine, vout_low;
 
   kowhai_channel #(`KOWHAI_PARAMS_CORNER, .tstep(CORNER_STEP), .substeps(8)) corner (
-      .clk(clocks[0]), .vin(vin), .vout(vout_corner));
+      .clk(clocks[0]), .narrow(narrow), .vin(vin), .vout(vout_corner));
   kowhai_channel #(`KOWHAI_PARAMS_CORNER, .tstep(FINE_STEP), .substeps(8)) fine (
-      .clk(clocks[1]), .vin(vin), .vout(vout_fine));
+      .clk(clocks[1]), .narrow(narrow), .vin(vin), .vout(vout_fine));
   kowhai_channel #(`KOWHAI_PARAMS_LOW, .tstep(LOW_STEP), .substeps(8)) low (
-      .clk(clocks[2]), .vin(vin), .vout(vout_low));
+      .clk(clocks[2]), .narrow(narrow), .vin(vin), .vout(vout_low));
 
   // PLUSARGS
   function automatic bit real_plusarg(input string name, output real value);
@@ -37,13 +38,14 @@ module kowhai_channel_run;
   // RUN
   initial begin
     string set_name, wave, record_path;
-    real supply, tstep, level, freq, amp, hold, stop, from, every_value, t;
+    real supply, tstep, level, freq, amp, hold, stop, from, every_value, narrow_value, t;
     longint last_edge, first_record, every, overload_first, overload_end;
     bit [2:0] chosen;
     bit tone;
     int file;
 
     clocks = '0;
+    narrow = 1'b0;
     vin = 0.0;
     hold = 0.0;
     file = 0;
@@ -71,6 +73,11 @@ module kowhai_channel_run;
       $fatal(1, "kowhai_channel_run: +wave=%s is not tone or overload", wave);
     end
 
+    if (real_plusarg("narrow", narrow_value)) begin
+      if (narrow_value != 0.0 && narrow_value != 1.0)
+        $fatal(1, "kowhai_channel_run: +narrow must be 0 or 1");
+      narrow = narrow_value == 1.0;
+    end
     if (!real_plusarg("level", level)) level = supply / 2.0;
     if (!real_plusarg("stop", stop)) $fatal(1, "kowhai_channel_run: +stop is required");
     if (!real_plusarg("from", from)) from = 0.0;

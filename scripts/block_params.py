@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -23,6 +24,9 @@ RC_OFFSET = 5e-3  # V either side of mid-supply at the resistors
 LOOP_SWEEP = "ac dec 40 100k 10g"
 SPOT_SWEEP = "ac lin 3 0.5meg 1.5meg"
 SLOPE_SPAN = 1e-9  # s
+ZOUT_SWEEP = "ac dec 40 1meg 100meg"
+ZOUT_BAND = (30e6, 50e6)  # Hz
+BANK_NODES = ("bank1", "bank2")  # kowhai_rc's C1n plate at S1 and C2n's lower plate
 RISE_WINDOW = (20e-9, 220e-9)
 FALL_WINDOW = (220e-9, 420e-9)
 
@@ -100,13 +104,72 @@ def complex_columns(*pairs):
 
 # MODEL FORMULAS
 
-def network_admittances(r1, r2, c1, c2, omega):
-    """Driving-point admittance of each port of the network, the others at AC ground, mid internal."""
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting, real or complex."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise BlockError("singular system")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    result = [0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][column] * result[column] for column in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def network_admittances(elements, omega):
+    """Driving-point admittance of each port of the model's network, the others at AC ground.
+
+    elements holds r1, r2, c1, c2, cmid and cout, and in the narrow mode c1n with rs1 and c2n with
+    rs2, each bank a series branch.
+    """
     s = 1j * omega
-    to_mid = {"in": 1 / r1, "inp": 1 / r2, "out": s * c1}
-    shunt = {"in": 0, "inp": s * c2, "out": 0}
-    total = sum(to_mid.values())
-    return {port: shunt[port] + branch * (1 - branch / total) for port, branch in to_mid.items()}
+    branches = [("in", "mid", 1 / elements["r1"]), ("mid", "inp", 1 / elements["r2"]),
+                ("mid", "out", s * elements["c1"]), ("inp", None, s * elements["c2"]),
+                ("mid", None, s * elements["cmid"]), ("out", None, s * elements["cout"])]
+    if "c1n" in elements:
+        branches += [("mid", "out", 1 / (elements["rs1"] + 1 / (s * elements["c1n"]))),
+                     ("inp", None, 1 / (elements["rs2"] + 1 / (s * elements["c2n"])))]
+    ports = ("in", "inp", "out")
+    result = {}
+    for driven in ports:
+        # mid is the one unknown node voltage
+        to_mid = sum(y for a, b, y in branches if "mid" in (a, b))
+        from_driven = sum(y for a, b, y in branches if {a, b} == {"mid", driven})
+        mid = from_driven / to_mid
+        current = 0
+        for a, b, y in branches:
+            if driven not in (a, b):
+                continue
+            other = b if a == driven else a
+            current += y * (1 - (mid if other == "mid" else 0))
+        result[driven] = current
+    return result
+
+
+def branch_split(total, ratio, omega):
+    """Capacitor and bank of a node pair from the total admittance over s and the bank's voltage ratio.
+
+    total = c + cn m with m = -j beta / (1 + ratio), where ratio = (v_capacitor_side - v_bank) / v_bank
+    = (g + s c_shunt) / (s cn) = alpha - j beta. Returns c, cn and the switch resistance.
+    """
+    beta = -ratio.imag
+    if not beta > 0:
+        raise BlockError(f"the bank's voltage ratio {ratio:.6g} shows no switch conductance")
+    factor = -1j * beta / (1 + ratio)
+    if factor.imag == 0:
+        raise BlockError("the bank's branch carries no loss, so it cannot be told from its capacitor")
+    bank = total.imag / factor.imag
+    capacitor = total.real - bank * factor.real
+    if not bank > 0 or not capacitor > 0:
+        raise BlockError(f"the bank reads {bank:.4g} F beside {capacitor:.4g} F")
+    return capacitor, bank, 1 / (beta * omega * bank)
 
 
 def two_pole_fit(gain, margin_deg, frequency=PROBE_HZ):
@@ -152,6 +215,55 @@ def step_slopes(path, name="v(out)"):
     if not rise > 0 or not fall > 0:
         raise BlockError(f"{path}: the step does not rise then fall")
     return rise, fall
+
+
+def fit_output_impedance(frequencies, impedances, band=ZOUT_BAND):
+    """(num1 s + num0) / (s^2 + den1 s + den0) through the lowest point's resistance and, by least
+    squares on the complex values, the points of the band."""
+    if len(frequencies) != len(impedances) or not frequencies:
+        raise BlockError("no impedance record")
+    low = min(range(len(frequencies)), key=lambda index: frequencies[index])
+    if frequencies[low] > PROBE_HZ * (1 + 1e-6):
+        raise BlockError(f"the record starts at {frequencies[low]:g} Hz, above {PROBE_HZ:g} Hz")
+    resistance = impedances[low].real
+    chosen = [index for index, f in enumerate(frequencies)
+              if band[0] * (1 - 1e-6) <= f <= band[1] * (1 + 1e-6)]
+    if len(chosen) < 3:
+        raise BlockError(f"{len(chosen)} points between {band[0]:g} and {band[1]:g} Hz, 3 needed")
+
+    # Z (u^2 + a1 u + a0) = b1 u + R a0 in u = s / scale, linear in a1, a0 and b1
+    scale = 2 * math.pi * math.sqrt(band[0] * band[1])
+    rows, right = [], []
+    for index in chosen:
+        u = 2j * math.pi * frequencies[index] / scale
+        z = impedances[index]
+        terms = (z * u, z - resistance, -u)
+        for part in (lambda value: value.real, lambda value: value.imag):
+            rows.append([part(term) for term in terms])
+            right.append(part(-z * u * u))
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    projected = [sum(row[i] * value for row, value in zip(rows, right)) for i in range(3)]
+    a1, a0, b1 = solve(normal, projected)
+    coefficients = {"zout_num1": b1 * scale, "zout_num0": resistance * a0 * scale ** 2,
+                    "zout_den1": a1 * scale, "zout_den0": a0 * scale ** 2}
+    if not all(value > 0 for value in coefficients.values()):
+        raise BlockError("the fitted output impedance is not a stable, positive-real second order: "
+                         + ", ".join(f"{name} {value:.4g}" for name, value in coefficients.items()))
+
+    magnitude_error = phase_error = 0.0
+    for index in chosen:
+        fitted = impedance_of(coefficients, frequencies[index])
+        measured = impedances[index]
+        magnitude_error = max(magnitude_error, abs(abs(fitted) / abs(measured) - 1) * 100)
+        turn = math.degrees(cmath.phase(fitted / measured))
+        phase_error = max(phase_error, abs(turn))
+    return {**coefficients, "zout_fit_magnitude_pct": magnitude_error, "zout_fit_phase_deg": phase_error}
+
+
+def impedance_of(coefficients, frequency):
+    s = 2j * math.pi * frequency
+    return ((coefficients["zout_num1"] * s + coefficients["zout_num0"])
+            / (s * s + coefficients["zout_den1"] * s + coefficients["zout_den0"]))
 
 
 # BLOCK RUNS
@@ -236,20 +348,26 @@ class BlockRuns:
 
     # NETWORK
 
-    def network_elements(self, supply):
-        """r1, r2 (ohm), c1, c2 (F), the block's port admittances at 1 MHz (S) and the model's worst
-        error against them, in %."""
-        folder = f"rc_{millivolts(supply)}"
+    def network_elements(self, supply, narrow=False):
+        """Elements of the network in one mode: r1, r2 (ohm), c1, c2, cmid, cout (F), and in the narrow
+        mode c1n, c2n (F) with rs1, rs2 (ohm); the block's port admittances at 1 MHz (S) and the
+        model's worst error against them, in %."""
+        mode = "narrow" if narrow else "normal"
+        folder = f"rc_{mode}_{millivolts(supply)}"
         middle = supply / 2
         omega = 2 * math.pi * PROBE_HZ
+        s = 1j * omega
+        inner = ["mid"] + (list(BANK_NODES) if narrow else [])
+        saved = " ".join(f"v(xrc.{node})" for node in inner)
         body = [
             f".param vdd={supply:.9g}",
             f"vin in 0 dc {{vdd/2+{RC_OFFSET:g}}} ac 0",
             f"vinp inp 0 dc {{vdd/2-{RC_OFFSET:g}}} ac 0",
             "vout out 0 dc {vdd/2} ac 0",
             "vdd vdd 0 {vdd}",
-            "xrc in inp out vdd 0 0 kowhai_rc",
-            ".save v(in) v(inp) v(out) v(xrc.mid) i(vin) i(vinp) i(vout)",
+            f"vnarrow narrow 0 {'{vdd}' if narrow else '0'}",
+            "xrc in inp out vdd 0 narrow kowhai_rc",
+            f".save v(in) v(inp) v(out) {saved} i(vin) i(vinp) i(vout)",
             ".control",
             "set num_threads=1",
             "set numdgt=12",
@@ -267,14 +385,16 @@ class BlockRuns:
             "destroy $curplot",
         ]
         sources = {"in": "vin", "inp": "vinp", "out": "vout"}
+        pairs = [(f"{port}_v", f"v({port})") for port in sources]
+        pairs += [(f"{port}_i", f"-i({source})") for port, source in sources.items()]
+        pairs += [(f"{node}_v", f"v(xrc.{node})") for node in inner]
+        lines, names = complex_columns(*pairs)
         for port, source in sources.items():
-            lines, names = complex_columns((f"{port}_v", f"v({port})"), (f"{port}_i", f"-i({source})"),
-                                           ("mid_v", "v(xrc.mid)"))
             body += ["", f"* {port.upper()} DRIVEN", f"alter {source} acmag = 1", SPOT_SWEEP, *lines,
                      f"wrdata rc_{port}.txt {names}", "destroy $curplot", f"alter {source} acmag = 0"]
         body += [".endc"]
 
-        text = self.deck(f"kowhai_rc elements and port admittances at {middle:g} V", body)
+        text = self.deck(f"kowhai_rc elements and port admittances at {middle:g} V, {mode} mode", body)
         records = [f"rc_{port}.txt" for port in sources]
         dc = self.run(folder, "rc", text, records, ["in_v", "inp_v", "mid_v", "in_i", "inp_i"])
 
@@ -283,19 +403,79 @@ class BlockRuns:
 
         driven = {}
         for port in sources:
-            stems = (f"{port}_v", f"{port}_i", "mid_v")
+            stems = [stem for stem, _ in pairs]
             record = read(self.folder / folder / f"rc_{port}.txt", "frequency",
                           [f"{stem}_{part}" for stem in stems for part in ("re", "im")])
             row = spot(record)
             driven[port] = {stem: phasor(record, stem, row) for stem in stems}
-        out, inp = driven["out"], driven["inp"]
-        c1 = (out["out_i"] / (out["out_v"] - out["mid_v"])).imag / omega
-        c2 = ((inp["inp_i"] - (inp["inp_v"] - inp["mid_v"]) / r2) / inp["inp_v"]).imag / omega
+        elements = {"r1": r1, "r2": r2}
+
+        # in driven: C1 and bank 1 from mid to the grounded out, the shunt on mid by KCL
+        run = driven["in"]
+        total = -run["out_i"] / run["mid_v"] / s
+        if narrow:
+            ratio = (run["mid_v"] - run["bank1_v"]) / run["bank1_v"]
+            elements["c1"], elements["c1n"], elements["rs1"] = branch_split(total, ratio, omega)
+        else:
+            elements["c1"] = total.real
+        shunt = (run["in_v"] - run["mid_v"]) / r1 + run["inp_i"] + run["out_i"]
+        elements["cmid"] = (shunt / run["mid_v"] / s).real
+
+        # inp driven: r2's current is what mid passes on to the grounded ports and its shunt
+        run = driven["inp"]
+        through_r2 = -run["in_i"] - run["out_i"] + s * elements["cmid"] * run["mid_v"]
+        total = (run["inp_i"] - through_r2) / run["inp_v"] / s
+        if narrow:
+            ratio = (run["inp_v"] - run["bank2_v"]) / run["bank2_v"]
+            elements["c2"], elements["c2n"], elements["rs2"] = branch_split(total, ratio, omega)
+        else:
+            elements["c2"] = total.real
+
+        # out driven: what C1 and bank 1 do not carry goes to the shunt on out
+        run = driven["out"]
+        across = s * elements["c1"]
+        if narrow:
+            across += 1 / (elements["rs1"] + 1 / (s * elements["c1n"]))
+        shunt = run["out_i"] - across * (run["out_v"] - run["mid_v"])
+        elements["cout"] = (shunt / run["out_v"] / s).real
 
         block = {port: driven[port][f"{port}_i"] / driven[port][f"{port}_v"] for port in sources}
-        model = network_admittances(r1, r2, c1, c2, omega)
+        model = network_admittances(elements, omega)
         error = max(abs(model[port] - block[port]) / abs(block[port]) for port in sources) * 100
-        return {"r1": r1, "r2": r2, "c1": c1, "c2": c2, "admittances": block, "admittance_error_pct": error}
+        return {**elements, "admittances": block, "admittance_error_pct": error}
+
+    # OUTPUT IMPEDANCE
+
+    def output_impedance(self, supply):
+        """Closed-loop output impedance of the follower into 3 pF at vdd/2, as
+        (num1 s + num0) / (s^2 + den1 s + den0): num0/den0 is the 1 MHz resistance, the rest is
+        fitted over 30 to 50 MHz. Returns the coefficients and the fit's worst magnitude (%) and
+        phase (deg) error in that band."""
+        folder = f"zout_{millivolts(supply)}"
+        lines, names = complex_columns(("zout", "v(out)"))
+        body = self.follower_lines(supply, "dc {vdd/2}") + [
+            "iprobe 0 out dc 0 ac 1",
+            ".save v(out)",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=12",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            ZOUT_SWEEP,
+            *lines,
+            f"wrdata zout.txt {names}",
+            ".endc",
+        ]
+        text = self.deck(f"kowhai_opamp follower output impedance into 3 pF at {supply / 2:g} V", body,
+                         ["opamp.spice"])
+        self.run(folder, "zout", text, ["zout.txt"])
+        path = self.folder / folder / "zout.txt"
+        record = read(path, "frequency", ["zout_re", "zout_im"])
+        try:
+            return fit_output_impedance(record["frequency"],
+                                        [complex(a, b) for a, b in zip(record["zout_re"], record["zout_im"])])
+        except BlockError as error:
+            raise BlockError(f"{path}: {error}")
 
     # OP-AMP
 
@@ -430,8 +610,9 @@ class BlockRuns:
 
     # CHANNEL
 
-    def bench(self, name, supply, folder, records, figures):
-        """One of the project's channel benches, at the header's corner and the supply given."""
+    def bench(self, name, supply, folder, records, figures, changes=None):
+        """One of the project's channel benches, at the header's corner and the supply given; changes
+        maps a line of the bench to the line that replaces it."""
         path = self.root / "benches" / f"{name}.spice"
         lines = read_text(path).splitlines()
         if not lines:
@@ -440,12 +621,27 @@ class BlockRuns:
         channel = f".include {self.root / 'spice' / 'channel.spice'}"
         if channel not in rest or not any(re.search(r"\bkowhai_channel\s*$", line) for line in rest):
             raise BlockError(f"{path} does not instantiate kowhai_channel from spice/channel.spice")
+        for old, new in (changes or {}).items():
+            if rest.count(old) != 1:
+                raise BlockError(f"{path} has no single line {old!r} to change")
+            rest[rest.index(old)] = new
 
         text = [lines[0], f".include {self.header}"]
         if supply is not None:
             text.append(f".param vdd={supply:.9g}")
         text += [f".include {self.netlist}"] + rest + [""]
         return self.run(folder, name, "\n".join(text), records, figures)
+
+    def channel_ac(self, narrow=False):
+        """The transistor channel's response from the filter_ac bench: f3db_mhz, and the gain in dB
+        against its 1 kHz gain at each frequency of the bench's record."""
+        folder = "channel_ac_narrow" if narrow else "channel_ac"
+        changes = {".param narrow=0": ".param narrow=1"} if narrow else None
+        figures = self.bench("filter_ac", None, folder, ["ac_record.txt"], ["f3db_mhz", "gain_low_db"],
+                             changes)
+        record = read(self.folder / folder / "ac_record.txt", "frequency", ["gain_db"])
+        return {"f3db_mhz": figures["f3db_mhz"], "frequency": record["frequency"],
+                "gain_db": [gain - figures["gain_low_db"] for gain in record["gain_db"]]}
 
     def channel_f3db(self, supply=None):
         """-3 dB frequency of the transistor channel in MHz, from the filter_ac bench."""
@@ -456,3 +652,9 @@ class BlockRuns:
         """THD of the transistor channel in dBc, from the filter_thd bench's record and script."""
         folder = f"channel_thd_{millivolts(supply)}"
         return self.bench("filter_thd", supply, folder, ["thd_record.txt"], ["thd_dbc"])["thd_dbc"]
+
+    def channel_thd_record(self, supply=1.7):
+        """THD in dBc and the record of the filter_thd bench."""
+        thd = self.channel_thd(supply)
+        return thd, read(self.folder / f"channel_thd_{millivolts(supply)}" / "thd_record.txt", "time",
+                         ["v(vout)"])

@@ -60,6 +60,23 @@ def thd_dbc(record, name, fundamental, start, periods, harmonics=10):
     return 10 * math.log10(power / carrier ** 2)
 
 
+def harmonics_dbc(record, name, fundamental, start, periods, orders=range(2, 10)):
+    """Level of each harmonic against the fundamental, in dBc, by order."""
+    samples = window_samples(record, name, fundamental, start, periods)
+    carrier = abs(phasor(samples, periods))
+    if carrier < SMALLEST_TONE:
+        raise RecordError("no fundamental")
+    levels = {}
+    for order in orders:
+        if order < 2:
+            raise RecordError(f"harmonic {order} is not above the fundamental")
+        level = abs(phasor(samples, order * periods))
+        if level == 0:
+            raise RecordError(f"no harmonic {order} at all, so the record is not a simulation")
+        levels[order] = 20 * math.log10(level / carrier)
+    return levels
+
+
 def tone_gains_db(record, source, output, fundamental, tones, start, periods):
     """Gain in dB from source to output at each tone, each a multiple of the fundamental."""
     source_samples = window_samples(record, source, fundamental, start, periods)

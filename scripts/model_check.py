@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -30,6 +31,11 @@ THD_TONE, THD_AMPLITUDE = 1e6, 0.6
 THD_START, THD_PERIODS, THD_STOP = 3e-6, 4, 7.01e-6  # filter_thd's window
 LONG_SAMPLES, LONG_CYCLES, LONG_RATE, LONG_SETTLE = 65536, 6553, 10e6, 20e-6
 OVERLOAD_HOLD, OVERLOAD_STOP, OVERLOAD_BAND = 2e-6, 6e-6, 1e-3
+STOP_BAND = (10e6, 50e6)   # Hz
+STOP_BAND_STRIDE = 5       # filter_ac's record points per model tone, 40 a decade
+STOP_BAND_WINDOW = 1e-6    # s of whole periods in a stop-band tone's window
+HARMONIC_ORDERS = range(2, 10)
+HARMONIC_FLOOR = -80.0     # dBc, the transistors' harmonics compared
 
 
 class CheckError(Exception):
@@ -54,7 +60,9 @@ def parameter_list(parameters):
     step = steps[0]
     if any(abs(other - step) > 1e-9 for other in steps):
         raise CheckError("the table points are not evenly spaced")
-    scalars = ["rs", "r1", "r2", "c1", "c2", "slew_rise", "slew_fall", "vout_min", "vout_max"]
+    scalars = ["rs", "r1", "r2", "c1", "c2", "cmid", "cout", "r1_narrow", "r2_narrow", "c1_narrow",
+               "c2_narrow", "cmid_narrow", "cout_narrow", "c1n", "rs1", "c2n", "rs2", "zout_num1",
+               "zout_num0", "zout_den1", "zout_den0", "slew_rise", "slew_fall", "vout_min", "vout_max"]
     items = [f".{name}({sv_real(parameters[name])})" for name in scalars]
     items += [f".table_points({len(points)})", f".table_first({sv_real(points[0])})",
               f".table_step({sv_real(step)})"]
@@ -107,31 +115,74 @@ class Model:
             raise CheckError(f"the model run {record} failed (exit {result.returncode}); see {log}")
         return read_record(path)
 
-    def tone(self, model_set, frequency, amplitude, level, name):
-        periods = max(1, math.ceil(MIN_WINDOW * frequency))
+    def tone(self, model_set, frequency, amplitude, level, name, narrow=False, window=MIN_WINDOW):
+        periods = max(1, math.ceil(window * frequency))
         every = max(1, int(1 / (frequency * 4000 * CLOCK)))
         stop = SETTLE + periods / frequency + 2 * every * CLOCK
         record = self.run(name, set=model_set, wave="tone", freq=repr(frequency), amp=repr(amplitude),
-                          level=repr(level), stop=repr(stop), every=every,
+                          level=repr(level), stop=repr(stop), every=every, narrow=int(narrow),
                           **{"from": repr(SETTLE - 4 * CLOCK)})
         return model_tones.tone_amplitude(record, frequency, SETTLE, periods)
 
 
 # F3DB OF THE MODEL
-def model_gain(model, model_set, level):
+def model_gain(model, model_set, level, narrow=False, window=MIN_WINDOW):
     """Gain in dB against a 10 kHz tone, as a function of frequency."""
-    reference = model.tone(model_set, REFERENCE_TONE, PROBE_AMPLITUDE, level, f"{model_set}_reference.txt")
+    mode = "narrow" if narrow else "normal"
+    reference = model.tone(model_set, REFERENCE_TONE, PROBE_AMPLITUDE, level,
+                           f"{model_set}_{mode}_reference.txt", narrow)
 
     def gain_db(frequency):
         amplitude = model.tone(model_set, frequency, PROBE_AMPLITUDE, level,
-                               f"{model_set}_tone.txt")
+                               f"{model_set}_{mode}_tone.txt", narrow, window)
         return 20 * math.log10(amplitude / reference)
     return gain_db
 
 
-def model_f3db(model, model_set, level):
-    frequency, _ = model_tones.find_crossing(model_gain(model, model_set, level), SEARCH_LOW, SEARCH_HIGH)
+def model_f3db(model, model_set, level, narrow=False):
+    frequency, _ = model_tones.find_crossing(model_gain(model, model_set, level, narrow),
+                                             SEARCH_LOW, SEARCH_HIGH)
     return frequency
+
+
+# STOP BAND
+def stop_band_points(response, band=STOP_BAND, stride=STOP_BAND_STRIDE):
+    """Every stride-th point of a transistor response within the band, as (frequency, gain_db)."""
+    points = [(frequency, gain) for frequency, gain in zip(response["frequency"], response["gain_db"])
+              if band[0] * (1 - 1e-9) <= frequency <= band[1] * (1 + 1e-9)]
+    if len(points) < 2:
+        raise CheckError(f"the transistor response has {len(points)} points from {band[0]:g} to {band[1]:g} Hz")
+    chosen = points[::stride]
+    if chosen[-1] != points[-1]:
+        chosen.append(points[-1])
+    return chosen
+
+
+def worst_gap(pairs):
+    """Largest magnitude of model less transistor gain over (frequency, model_db, transistor_db), and
+    the frequency where it is."""
+    if not pairs:
+        raise CheckError("no gains to compare")
+    frequency, model, transistor = max(pairs, key=lambda pair: abs(pair[1] - pair[2]))
+    return abs(model - transistor), frequency
+
+
+def stop_band(model, level, response, narrow=False):
+    gain_db = model_gain(model, "corner", level, narrow, STOP_BAND_WINDOW)
+    return [(frequency, gain_db(frequency), transistor) for frequency, transistor in stop_band_points(response)]
+
+
+# HARMONICS
+def harmonic_gap(model_levels, transistor_levels, floor=HARMONIC_FLOOR):
+    """Largest magnitude of model less transistor level over the harmonics that the transistors have
+    above the floor, and its order."""
+    if set(model_levels) != set(transistor_levels):
+        raise CheckError("the model's and the transistors' harmonics are of different orders")
+    compared = [order for order, level in transistor_levels.items() if level > floor]
+    if not compared:
+        raise CheckError(f"the transistors have no harmonic above {floor:g} dBc, so nothing is compared")
+    order = max(compared, key=lambda order: abs(model_levels[order] - transistor_levels[order]))
+    return abs(model_levels[order] - transistor_levels[order]), order
 
 
 def write_response(model, level, path):
@@ -143,9 +194,15 @@ def write_response(model, level, path):
 
 # RECORDS OF THE MODEL
 def model_thd(model):
+    """THD in dBc and the harmonics by order of the model's 7 us record."""
     record = model.run("thd_record.txt", set="low", wave="tone", freq=repr(THD_TONE),
                        amp=repr(THD_AMPLITUDE), level=repr(RECORD_SUPPLY / 2), stop=repr(THD_STOP))
-    return chan_tones.thd_dbc(record, "v(vout)", THD_TONE, THD_START, THD_PERIODS)
+    return (chan_tones.thd_dbc(record, "v(vout)", THD_TONE, THD_START, THD_PERIODS),
+            record_harmonics(record))
+
+
+def record_harmonics(record):
+    return chan_tones.harmonics_dbc(record, "v(vout)", THD_TONE, THD_START, THD_PERIODS, HARMONIC_ORDERS)
 
 
 def long_record(model):
@@ -170,6 +227,8 @@ def overload_recovery(model, supply):
 # BLOCK PARAMETERS
 def parameter_set(blocks, supply):
     network = blocks.network_elements(supply)
+    narrow = blocks.network_elements(supply, narrow=True)
+    impedance = blocks.output_impedance(supply)
     loop = blocks.opamp_tables(supply)
     follower = blocks.follower_dc(supply)
     slopes = blocks.follower_slew(supply)
@@ -178,9 +237,14 @@ def parameter_set(blocks, supply):
     parameters = {"supply": supply, "rs": SOURCE_OHMS, "points": loop["points"],
                   "wu": loop["wu"], "wp2": loop["wp2"], "cin": loop["cin"], "vos": follower["vos"],
                   "vout_min": follower["vout_min"], "vout_max": follower["vout_max"],
-                  "admittance_error_pct": network["admittance_error_pct"]}
-    for name in ("r1", "r2", "c1", "c2"):
+                  "admittance_error_pct": network["admittance_error_pct"],
+                  "narrow_admittance_error_pct": narrow["admittance_error_pct"]}
+    for name in ("r1", "r2", "c1", "c2", "cmid", "cout"):
         parameters[name] = network[name]
+        parameters[f"{name}_narrow"] = narrow[name]
+    for name in ("c1n", "rs1", "c2n", "rs2"):
+        parameters[name] = narrow[name]
+    parameters.update(impedance)
     parameters.update(slopes)
     return parameters
 
@@ -190,6 +254,16 @@ def parameter_figures(parameters, prefix=""):
     figures = {
         "r1_ohm": parameters["r1"], "r2_ohm": parameters["r2"],
         "c1_pf": parameters["c1"] * 1e12, "c2_pf": parameters["c2"] * 1e12,
+        "cmid_ff": parameters["cmid"] * 1e15, "cout_ff": parameters["cout"] * 1e15,
+        "r1_narrow_ohm": parameters["r1_narrow"], "r2_narrow_ohm": parameters["r2_narrow"],
+        "c1_narrow_pf": parameters["c1_narrow"] * 1e12, "c2_narrow_pf": parameters["c2_narrow"] * 1e12,
+        "cmid_narrow_ff": parameters["cmid_narrow"] * 1e15,
+        "cout_narrow_ff": parameters["cout_narrow"] * 1e15,
+        "c1n_pf": parameters["c1n"] * 1e12, "rs1_ohm": parameters["rs1"],
+        "c2n_pf": parameters["c2n"] * 1e12, "rs2_ohm": parameters["rs2"],
+        "zout_1mhz_ohm": parameters["zout_num0"] / parameters["zout_den0"],
+        "zout_fit_magnitude_pct": parameters["zout_fit_magnitude_pct"],
+        "zout_fit_phase_deg": parameters["zout_fit_phase_deg"],
         "slew_rise_v_us": parameters["slew_rise"] * 1e-6, "slew_fall_v_us": parameters["slew_fall"] * 1e-6,
         "vout_min_v": parameters["vout_min"], "vout_max_v": parameters["vout_max"],
     }
@@ -210,28 +284,54 @@ def check(directory, corner, supply, header, netlist):
     sets["LOW"] = low
     write_header(directory / "kowhai_params.svh", corner, sets)
 
-    transistor_f3db = blocks.channel_f3db() * 1e6
-    transistor_thd = blocks.channel_thd(RECORD_SUPPLY)
+    normal = blocks.channel_ac()
+    narrow = blocks.channel_ac(narrow=True)
+    transistor_thd, transistor_record = blocks.channel_thd_record(RECORD_SUPPLY)
 
     model = Model(build_model(directory), directory)
     level = supply / 2
     figures = {}
     figures["model_f3db_mhz"] = model_f3db(model, "corner", level) * 1e-6
     figures["model_f3db_fine_mhz"] = model_f3db(model, "fine", level) * 1e-6
-    figures["transistor_f3db_mhz"] = transistor_f3db * 1e-6
+    figures["transistor_f3db_mhz"] = normal["f3db_mhz"]
+    figures["model_f3db_narrow_mhz"] = model_f3db(model, "corner", level, narrow=True) * 1e-6
+    figures["transistor_f3db_narrow_mhz"] = narrow["f3db_mhz"]
     write_response(model, level, directory / "model_response.txt")
-    figures["model_thd_dbc"] = model_thd(model)
+
+    for mode, response in (("", normal), ("_narrow", narrow)):
+        pairs = stop_band(model, level, response, bool(mode))
+        gap, where = worst_gap(pairs)
+        figures[f"stop_band{mode}_error_db"] = gap
+        figures[f"stop_band{mode}_worst_mhz"] = where * 1e-6
+        lowest = min(pairs, key=lambda pair: pair[2])
+        figures[f"stop_band{mode}_transistor_least_db"] = lowest[2]
+        figures[f"stop_band{mode}_least_mhz"] = lowest[0] * 1e-6
+        figures[f"stop_band{mode}_model_there_db"] = lowest[1]
+
+    figures["model_thd_dbc"], model_levels = model_thd(model)
     figures["transistor_thd_dbc"] = transistor_thd
+    transistor_levels = record_harmonics(transistor_record)
+    for order in HARMONIC_ORDERS:
+        figures[f"harmonic_{order}_model_dbc"] = model_levels[order]
+        figures[f"harmonic_{order}_transistor_dbc"] = transistor_levels[order]
+    figures["harmonics_error_db"], figures["harmonics_worst_order"] = harmonic_gap(model_levels,
+                                                                                  transistor_levels)
     figures["sfdr_dbc"], figures["long_thd_dbc"] = long_record(model)
     figures["overload_recovery_ns"] = overload_recovery(model, supply) * 1e9
 
     figures["f3db_error_pct"] = abs(figures["model_f3db_mhz"] / figures["transistor_f3db_mhz"] - 1) * 100
+    figures["f3db_narrow_error_pct"] = abs(figures["model_f3db_narrow_mhz"]
+                                           / figures["transistor_f3db_narrow_mhz"] - 1) * 100
     figures["f3db_step_pct"] = abs(figures["model_f3db_fine_mhz"] / figures["model_f3db_mhz"] - 1) * 100
     figures["thd_error_db"] = abs(figures["model_thd_dbc"] - figures["transistor_thd_dbc"])
     figures["rc_admittance_error_pct"] = max(item["admittance_error_pct"] for item in sets.values())
+    figures["rc_narrow_admittance_error_pct"] = max(item["narrow_admittance_error_pct"]
+                                                    for item in sets.values())
     figures["model_runs"] = model.count
     figures.update(parameter_figures(sets["CORNER"]))
     figures.update(parameter_figures(sets["LOW"], "low_"))
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     return figures
 
 

@@ -84,39 +84,137 @@ def series_parallel(r1, r2, c1, c2, omega):
             "out": 1 / (1 / (s * c1) + 1 / (1 / r1 + 1 / r2))}
 
 
+def network(narrow=False, **changes):
+    elements = {"r1": 2827.4, "r2": 2910.0, "c1": 16.04e-12, "c2": 8.03e-12, "cmid": 0.0, "cout": 0.0}
+    if narrow:
+        elements.update({"c1n": 15.9e-12, "rs1": 80.0, "c2n": 8.1e-12, "rs2": 120.0})
+    elements.update(changes)
+    return elements
+
+
 def test_admittance_formula():
-    values = (2827.4, 2910.0, 16.04e-12, 8.03e-12)
-    formula = block_params.network_admittances(*values, OMEGA)
-    for port, admittance in series_parallel(*values, OMEGA).items():
+    formula = block_params.network_admittances(network(), OMEGA)
+    for port, admittance in series_parallel(2827.4, 2910.0, 16.04e-12, 8.03e-12, OMEGA).items():
         assert abs(formula[port] - admittance) < 1e-12 * abs(admittance)
 
 
-def test_elements_of_a_known_network(tmp_path, empty_header):
-    """block_rc_known.spice: 3100 and 2700 ohm, 16.07 and 8.05 pF, and 0.5 pF on mid."""
-    r1, r2, c1, c2, load = 3100.0, 2700.0, 16.07e-12, 8.05e-12, 0.5e-12
-    runs = runs_on(tmp_path, CASES / "block_rc_known.spice", header=empty_header)
-    found = runs.network_elements(1.8)
-    assert found["r1"] == pytest.approx(r1, rel=1e-4)
-    assert found["r2"] == pytest.approx(r2, rel=1e-4)
-    assert found["c1"] == pytest.approx(c1, rel=1e-4)
-    assert found["c2"] == pytest.approx(c2, rel=1e-4)
-
-    # The block's admittances carry the load on mid, which the four elements do not.
+def test_admittance_formula_with_shunts():
     s = 1j * OMEGA
-    to_mid = {"in": 1 / r1, "inp": 1 / r2, "out": s * c1}
-    total = sum(to_mid.values()) + s * load
-    block = {port: branch * (1 - branch / total) for port, branch in to_mid.items()}
-    block["inp"] += s * c2
-    model = series_parallel(r1, r2, c1, c2, OMEGA)
-    error = max(abs(model[port] - block[port]) / abs(block[port]) for port in block) * 100
-    for port in block:
-        assert found["admittances"][port] == pytest.approx(block[port], rel=1e-4)
-    assert found["admittance_error_pct"] == pytest.approx(error, rel=1e-2)
-    assert 0.1 < error < 5
+    formula = block_params.network_admittances(network(cmid=0.5e-12, cout=0.3e-12), OMEGA)
+    to_mid = {"in": 1 / 2827.4, "inp": 1 / 2910.0, "out": s * 16.04e-12}
+    total = sum(to_mid.values()) + s * 0.5e-12
+    for port, branch in to_mid.items():
+        expected = branch * (1 - branch / total) + {"in": 0, "inp": s * 8.03e-12, "out": s * 0.3e-12}[port]
+        assert abs(formula[port] - expected) < 1e-12 * abs(expected)
+
+
+def test_banks_with_shorted_switches_add_to_the_capacitors():
+    formula = block_params.network_admittances(network(True, rs1=1e-9, rs2=1e-9), OMEGA)
+    doubled = series_parallel(2827.4, 2910.0, 16.04e-12 + 15.9e-12, 8.03e-12 + 8.1e-12, OMEGA)
+    for port, admittance in doubled.items():
+        assert abs(formula[port] - admittance) < 1e-9 * abs(admittance)
+
+
+def test_switch_resistance_moves_the_admittances():
+    """80 ohm before 16 pF moves the out admittance by about 0.6 % at 1 MHz, and twice that at 160 ohm."""
+    shorted = block_params.network_admittances(network(True, rs1=1e-9, rs2=1e-9), OMEGA)
+    moved = [abs(block_params.network_admittances(network(True, rs1=value), OMEGA)["out"] / shorted["out"] - 1)
+             for value in (80.0, 160.0)]
+    assert 0.002 < moved[0] < 0.02
+    assert moved[1] == pytest.approx(2 * moved[0], rel=0.1)
+
+
+@pytest.mark.parametrize("narrow", [False, True])
+def test_elements_of_a_known_network(tmp_path, empty_header, narrow):
+    """block_rc_known.spice: 3100 and 2700 ohm, 16.07 and 8.05 pF, 0.5 pF on mid and 0.3 pF on out,
+    and banks of 15.9 pF behind 80 ohm and 8.1 pF behind 120 ohm."""
+    known = {"r1": 3100.0, "r2": 2700.0, "c1": 16.07e-12, "c2": 8.05e-12, "cmid": 0.5e-12, "cout": 0.3e-12}
+    if narrow:
+        known.update({"c1n": 15.9e-12, "rs1": 80.0, "c2n": 8.1e-12, "rs2": 120.0})
+    runs = runs_on(tmp_path, CASES / "block_rc_known.spice", header=empty_header)
+    found = runs.network_elements(1.8, narrow)
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, rel=1e-4), name
+    assert ("c1n" in found) == narrow
+    assert found["admittance_error_pct"] < 1e-3
 
     # Read from the port admittances alone, the capacitors would be far off (design review, M1).
-    assert found["admittances"]["inp"].imag / OMEGA > 1.3 * c2
-    assert abs(found["admittances"]["out"].imag / OMEGA - c1) > 0.01 * c1
+    assert found["admittances"]["inp"].imag / OMEGA > 1.3 * known["c2"]
+
+
+@pytest.mark.parametrize("narrow", [False, True])
+def test_element_the_model_lacks_shows_in_the_admittances(tmp_path, empty_header, narrow):
+    """2 pF on in, which the model has no place for, misses the in admittance by several %."""
+    netlist = tmp_path / "rc.spice"
+    netlist.write_text((CASES / "block_rc_known.spice").read_text().replace(
+        "cout out vss 0.3p\n", "cout out vss 0.3p\ncextra in vss 2p\n"))
+    found = runs_on(tmp_path, netlist, header=empty_header).network_elements(1.8, narrow)
+    assert 1 < found["admittance_error_pct"] < 20
+
+
+def test_bank_without_switch_loss_fails():
+    with pytest.raises(BlockError, match="switch conductance"):
+        block_params.branch_split(24e-12 + 0j, 0.02 + 0.0j, OMEGA)
+
+
+@pytest.mark.parametrize("total", [16e-12 + 1e-14j, -16e-12 - 1e-16j])
+def test_bank_of_the_wrong_sign_fails(total):
+    with pytest.raises(BlockError, match="bank reads"):
+        block_params.branch_split(total, 0.01 - 100j, OMEGA)
+
+
+# OUTPUT IMPEDANCE
+
+def loaded_inductor(resistance, inductance, load):
+    """(R + sL) beside C, which has exactly the fitted form."""
+    return {"zout_num1": 1 / load, "zout_num0": resistance / (inductance * load),
+            "zout_den1": resistance / inductance, "zout_den0": 1 / (inductance * load)}
+
+
+def impedance_record(coefficients, start=1e6):
+    frequencies = [start * 10 ** (index / 40) for index in range(81)]
+    return frequencies, [block_params.impedance_of(coefficients, f) for f in frequencies]
+
+
+@pytest.mark.parametrize("resistance, inductance", [(0.5, 0.17e-6), (8.0, 0.05e-6)])
+def test_output_impedance_fit_gives_back_its_form(resistance, inductance):
+    """The resistance is read at 1 MHz, where the inductor adds a little to it."""
+    known = loaded_inductor(resistance, inductance, 3e-12)
+    fitted = block_params.fit_output_impedance(*impedance_record(known))
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=5e-3), name
+    assert fitted["zout_fit_magnitude_pct"] < 0.01
+    assert fitted["zout_fit_phase_deg"] < 0.01
+
+
+def test_output_impedance_fit_reports_its_error():
+    """A third-order impedance: the fit holds the band and says how far it is off there."""
+    known = loaded_inductor(0.5, 0.17e-6, 3e-12)
+    frequencies, values = impedance_record(known)
+    values = [value / (1 + 2j * math.pi * f / (2 * math.pi * 400e6)) for f, value in zip(frequencies, values)]
+    fitted = block_params.fit_output_impedance(frequencies, values)
+    assert 0.001 < fitted["zout_fit_magnitude_pct"] + fitted["zout_fit_phase_deg"] < 5
+    at_40mhz = block_params.impedance_of(fitted, 40e6)
+    exact = block_params.impedance_of(known, 40e6) / (1 + 0.1j)
+    assert abs(at_40mhz / exact - 1) < 0.02
+
+
+def test_output_impedance_record_above_1mhz_fails():
+    with pytest.raises(BlockError, match="starts at"):
+        block_params.fit_output_impedance(*impedance_record(loaded_inductor(0.5, 0.17e-6, 3e-12), 2e6))
+
+
+def test_output_impedance_without_band_points_fails():
+    frequencies, values = impedance_record(loaded_inductor(0.5, 0.17e-6, 3e-12))
+    kept = [index for index, f in enumerate(frequencies) if f < 30e6 or f > 50e6 or f < 32e6]
+    with pytest.raises(BlockError, match="3 needed"):
+        block_params.fit_output_impedance([frequencies[i] for i in kept], [values[i] for i in kept])
+
+
+def test_negative_output_resistance_fails():
+    frequencies, values = impedance_record(loaded_inductor(-0.5, 0.17e-6, 3e-12))
+    with pytest.raises(BlockError, match="stable, positive-real"):
+        block_params.fit_output_impedance(frequencies, values)
 
 
 def test_table_points():

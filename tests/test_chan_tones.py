@@ -46,6 +46,38 @@ def test_thd_of_known_harmonics(tmp_path):
     assert figures(result.stdout)["thd_dbc"] == pytest.approx(expected, abs=0.05)
 
 
+# HARMONICS
+
+def test_harmonics_by_order(tmp_path):
+    """Unequal second and third, so a swap of orders or a sign of the dB shows."""
+    output = total(sine(0.6, 1e6, 0.3, 0.85), sine(6e-4, 2e6, 1.1), sine(6e-5, 3e6, -0.4))
+    record = chan_tones.read_record(write_record(tmp_path / "r.txt", ["v(vout)"], [output], 6e-6))
+    levels = chan_tones.harmonics_dbc(record, "v(vout)", 1e6, 1e-6, 4, range(2, 5))
+    assert sorted(levels) == [2, 3, 4]
+    assert levels[2] == pytest.approx(-60.0, abs=0.05)
+    assert levels[3] == pytest.approx(-80.0, abs=0.05)
+    assert levels[4] < -110
+
+
+@pytest.mark.parametrize("orders", [range(1, 4), range(0, 3)])
+def test_harmonic_below_the_second_fails(tmp_path, orders):
+    record = chan_tones.read_record(write_record(tmp_path / "r.txt", ["v(vout)"], [sine(0.6, 1e6)], 6e-6))
+    with pytest.raises(chan_tones.RecordError, match="not above the fundamental"):
+        chan_tones.harmonics_dbc(record, "v(vout)", 1e6, 1e-6, 4, orders)
+
+
+def test_harmonics_without_a_fundamental_fail(tmp_path):
+    record = chan_tones.read_record(write_record(tmp_path / "r.txt", ["v(vout)"], [sine(1e-9, 1e6)], 6e-6))
+    with pytest.raises(chan_tones.RecordError, match="no fundamental"):
+        chan_tones.harmonics_dbc(record, "v(vout)", 1e6, 1e-6, 4)
+
+
+def test_harmonics_of_a_missing_vector_fail(tmp_path):
+    record = chan_tones.read_record(write_record(tmp_path / "r.txt", ["v(vout)"], [sine(0.6, 1e6)], 6e-6))
+    with pytest.raises(chan_tones.RecordError, match="no vector"):
+        chan_tones.harmonics_dbc(record, "v(out)", 1e6, 1e-6, 4)
+
+
 def test_thd_counts_the_tenth_harmonic_but_not_the_eleventh(tmp_path):
     tenth = total(sine(0.6, 1e6), sine(6e-4, 10e6))
     eleventh = total(sine(0.6, 1e6), sine(6e-4, 11e6), sine(6e-6, 2e6))

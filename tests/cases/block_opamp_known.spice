@@ -17,7 +17,10 @@ rleak x vss {1e6/gm}
 * SECOND POLE AND OUTPUT
 gsecond vss y x y {gp}
 cy y vss {cy}
-bout out vss v = max(min(v(y,vss), v(vdd,vss)-0.08), 0.05)
+* 2 ohm of output resistance, a pole near 26 GHz with the 3 pF load, give the follower a closed-loop
+* output impedance that rises with frequency
+bout drive vss v = max(min(v(y,vss), v(vdd,vss)-0.08), 0.05)
+rout drive out 2
 .ends kowhai_core
 
 .subckt kowhai_bias vdd vss ibias vbp vbpc vbn vbnc vbtp vbtn
