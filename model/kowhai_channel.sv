@@ -47,7 +47,10 @@ module kowhai_channel #(
     parameter real wu [64] = '{default: 4.660e8},   // rad/s, loop into 3 pF, 1 MHz gain and PM
     parameter real wp2 [64] = '{default: 1.306e9},  // rad/s, loop into 3 pF, 1 MHz gain and PM
     parameter real cin [64] = '{default: 59.9e-15}, // F, follower inp admittance at 1 MHz
-    parameter real vos [64] = '{default: -0.40e-3}  // V, follower DC sweep, vout - vin
+    parameter real vos [64] = '{default: -0.40e-3}, // V, follower DC sweep, vout - vin
+    // s, follower error per unit input slope beyond the loop's, rising and falling, on a tone
+    parameter real lag_rise [64] = '{default: 0.0},
+    parameter real lag_fall [64] = '{default: 0.0}
 ) (
     input  logic clk,
     input  real  vin,
@@ -84,6 +87,8 @@ module kowhai_channel #(
     real wp2;
     real cin;
     real vos;
+    real lag_rise;
+    real lag_fall;
   } table_values;
 
   channel_state state;
@@ -222,6 +227,10 @@ module kowhai_channel #(
            + weight_upper * cin[upper] + weight_above * cin[above];
     at.vos = weight_below * vos[below] + weight_lower * vos[lower]
            + weight_upper * vos[upper] + weight_above * vos[above];
+    at.lag_rise = weight_below * lag_rise[below] + weight_lower * lag_rise[lower]
+                + weight_upper * lag_rise[upper] + weight_above * lag_rise[above];
+    at.lag_fall = weight_below * lag_fall[below] + weight_lower * lag_fall[lower]
+                + weight_upper * lag_fall[upper] + weight_above * lag_fall[above];
     return at;
   endfunction
 
@@ -231,7 +240,7 @@ module kowhai_channel #(
     channel_state slope;
     table_values at;
     real i1, i2, bank1, bank2, x, vout_now, drive, mid_capacitance, determinant;
-    real dmid, dout, injected;
+    real dmid, dout, injected, input_offset;
 
     // The inner stages of an RK4 step can carry x past its limit, and vout would then
     // settle beyond the limit by about h * dx/dt, so x is held here as well.
@@ -246,8 +255,12 @@ module kowhai_channel #(
 
     // The follower's own response and the drop of the current that the network pushes into
     // out add up. That current depends on dvout/dt, so mid and out are solved together.
+    // The pair that turns on at a zener edge lags the input, which the follower shows as an offset
+    // in proportion to the input's slope, of its own size in each direction.
+    slope.vinp = (i2 - bank2) / (net.c2 + at.cin);
+    input_offset = at.vos + ((slope.vinp > 0.0) ? at.lag_rise : at.lag_fall) * slope.vinp;
     slope.vf = at.wp2 * (x - now.vf);
-    slope.x = clamp(at.wu * (now.vinp + at.vos - now.vf), -slew_fall, slew_rise);
+    slope.x = clamp(at.wu * (now.vinp + input_offset - now.vf), -slew_fall, slew_rise);
     drive = slope.vf - zout_den1 * now.z1 + now.z2;
     mid_capacitance = net.c1 + net.cmid;
     determinant = mid_capacitance + zout_num1 * (net.c1 * net.cmid + net.cout * net.c1
@@ -260,7 +273,6 @@ module kowhai_channel #(
     slope.vmid = dmid;
     slope.z1 = -zout_den1 * now.z1 + now.z2 + zout_num1 * injected;
     slope.z2 = -zout_den0 * now.z1 + zout_num0 * injected;
-    slope.vinp = (i2 - bank2) / (net.c2 + at.cin);
     slope.q1 = net.banks ? bank1 / c1n : 0.0;
     slope.q2 = net.banks ? bank2 / c2n : 0.0;
     return slope;

@@ -25,6 +25,10 @@ LOOP_SWEEP = "ac dec 40 100k 10g"
 SPOT_SWEEP = "ac lin 3 0.5meg 1.5meg"
 SLOPE_SPAN = 1e-9  # s
 ZOUT_SWEEP = "ac dec 40 1meg 100meg"
+TONE_HZ, TONE_AMPLITUDE = 1e6, 0.6  # the THD row's tone, centred at vdd/2
+TONE_STOP, TONE_START, TONE_PERIODS = 3.01e-6, 1e-6, 2
+SLOPE_FLOOR = 0.3  # of the tone's peak slope, below which a sample carries no slope term
+SAMPLES = 4096  # a period, on the tone's uniform grid
 ZOUT_BAND = (30e6, 50e6)  # Hz
 BANK_NODES = ("bank1", "bank2")  # kowhai_rc's C1n plate at S1 and C2n's lower plate
 RISE_WINDOW = (20e-9, 220e-9)
@@ -264,6 +268,49 @@ def impedance_of(coefficients, frequency):
     s = 2j * math.pi * frequency
     return ((coefficients["zout_num1"] * s + coefficients["zout_num0"])
             / (s * s + coefficients["zout_den1"] * s + coefficients["zout_den0"]))
+
+
+def slope_offsets(time, inp, out, tables, frequency=TONE_HZ, start=TONE_START, periods=TONE_PERIODS):
+    """Follower error per unit input slope beyond what the model's own loop gives, for a rising and a
+    falling input, on the table points (s); zero where the tone does not pass with enough slope.
+
+    The model's loop, x' = wu (v + vos - vout) and vout' = wp2 (x - vout), leaves an error of
+    vos - v'/wu - v'' (1/(wu wp2) - 1/wu^2) on a slow tone; what the follower has beyond that, over v',
+    is the table entry.
+    """
+    points = tables["points"]
+    step = points[1] - points[0]
+    count = SAMPLES * periods
+    period = 1 / frequency
+    grid = [start + index * period * periods / count for index in range(count)]
+    if grid[0] < time[0] or start + periods * period > time[-1]:
+        raise BlockError(f"the tone record does not cover {start:g} to {start + periods * period:g} s")
+    v = [value_at(time, inp, moment) for moment in grid]
+    error = [value_at(time, out, moment) - level for moment, level in zip(grid, v)]
+    spacing = grid[1] - grid[0]
+    sums = {"rise": [0.0] * len(points), "fall": [0.0] * len(points)}
+    counts = {"rise": [0] * len(points), "fall": [0] * len(points)}
+    peak = max(abs(v[(index + 1) % count] - v[index - 1]) / (2 * spacing) for index in range(count))
+    if not peak > 0:
+        raise BlockError("the follower's input does not move")
+    for index in range(count):
+        slope = (v[(index + 1) % count] - v[index - 1]) / (2 * spacing)
+        if abs(slope) < SLOPE_FLOOR * peak:
+            continue
+        curve = (v[(index + 1) % count] - 2 * v[index] + v[index - 1]) / spacing ** 2
+        nearest = round((v[index] - points[0]) / step)
+        if not 0 <= nearest < len(points):
+            continue
+        wu, wp2, vos = (tables[name][nearest] for name in ("wu", "wp2", "vos"))
+        excess = error[index] - vos + slope / wu + curve * (1 / (wu * wp2) - 1 / wu ** 2)
+        direction = "rise" if slope > 0 else "fall"
+        sums[direction][nearest] += excess / slope
+        counts[direction][nearest] += 1
+    if not any(counts["rise"]) or not any(counts["fall"]):
+        raise BlockError("the tone crosses no table point in one of its directions")
+    return {f"lag_{direction}": [total / number if number else 0.0
+                                 for total, number in zip(sums[direction], counts[direction])]
+            for direction in ("rise", "fall")}
 
 
 # BLOCK RUNS
@@ -587,6 +634,32 @@ class BlockRuns:
         vos = [record["v(out)"][row] - record["v(inp)"][row] for row in rows]
         output = record["v(out)"]
         return {"points": points, "vos": vos, "vout_min": output[0], "vout_max": output[-1]}
+
+    def follower_tone(self, supply, tables):
+        """lag_rise and lag_fall (s) at the table points, from the follower on the THD row's tone."""
+        folder = f"tone_{millivolts(supply)}"
+        source = f"dc {{vdd/2}} sin({{vdd/2}} {TONE_AMPLITUDE:g} {TONE_HZ:g} 0 0 0)"
+        body = self.follower_lines(supply, source) + [
+            "* As filter_thd, tight tolerances keep the integration error far below the pairs' edges.",
+            ".options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear",
+            ".save v(inp) v(out)",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran 0.5n {TONE_STOP:g} 0 0.5n",
+            "wrdata tone.txt v(inp) v(out)",
+            ".endc",
+        ]
+        text = self.deck(f"kowhai_opamp follower on a {TONE_HZ:g} Hz {2 * TONE_AMPLITUDE:g} Vpp tone", body,
+                         ["opamp.spice"])
+        self.run(folder, "tone", text, ["tone.txt"])
+        path = self.folder / folder / "tone.txt"
+        record = read(path, "time", ["v(inp)", "v(out)"])
+        try:
+            return slope_offsets(record["time"], record["v(inp)"], record["v(out)"], tables)
+        except BlockError as error:
+            raise BlockError(f"{path}: {error}")
 
     def follower_slew(self, supply):
         """Steepest slope of each edge of the op-amp step bench, slew_rise and slew_fall in V/s."""

@@ -66,7 +66,8 @@ def parameter_list(parameters):
     items = [f".{name}({sv_real(parameters[name])})" for name in scalars]
     items += [f".table_points({len(points)})", f".table_first({sv_real(points[0])})",
               f".table_step({sv_real(step)})"]
-    items += [f".{name}({sv_table(parameters[name])})" for name in ("wu", "wp2", "cin", "vos")]
+    items += [f".{name}({sv_table(parameters[name])})"
+              for name in ("wu", "wp2", "cin", "vos", "lag_rise", "lag_fall")]
     return ", ".join(items)
 
 
@@ -234,6 +235,7 @@ def parameter_set(blocks, supply):
     slopes = blocks.follower_slew(supply)
     if follower["points"] != loop["points"]:
         raise CheckError("the DC sweep and the loop tables have different points")
+    lags = blocks.follower_tone(supply, {**loop, "vos": follower["vos"]})
     parameters = {"supply": supply, "rs": SOURCE_OHMS, "points": loop["points"],
                   "wu": loop["wu"], "wp2": loop["wp2"], "cin": loop["cin"], "vos": follower["vos"],
                   "vout_min": follower["vout_min"], "vout_max": follower["vout_max"],
@@ -246,6 +248,7 @@ def parameter_set(blocks, supply):
         parameters[name] = narrow[name]
     parameters.update(impedance)
     parameters.update(slopes)
+    parameters.update(lags)
     return parameters
 
 
@@ -274,6 +277,10 @@ def parameter_figures(parameters, prefix=""):
         figures[f"wp2_{place}_mhz"] = parameters["wp2"][index] / (2 * math.pi) * 1e-6
         figures[f"cin_{place}_ff"] = parameters["cin"][index] * 1e15
         figures[f"vos_{place}_mv"] = parameters["vos"][index] * 1e3
+    for direction in ("rise", "fall"):
+        table = parameters[f"lag_{direction}"]
+        figures[f"lag_{direction}_largest_ns"] = max(table, key=abs) * 1e9
+        figures[f"lag_{direction}_largest_v"] = points[max(range(len(table)), key=lambda index: abs(table[index]))]
     return {prefix + name: value for name, value in figures.items()}
 
 

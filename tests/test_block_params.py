@@ -500,3 +500,61 @@ def test_bench_that_wires_its_own_channel_fails(tmp_path, known_project):
     runs = runs_on(tmp_path, known_project / "cells.spice", root=known_project)
     with pytest.raises(BlockError, match="spice/channel.spice"):
         runs.channel_f3db()
+
+
+# SLOPE OFFSETS
+
+def follower_on_a_tone(lag_rise, lag_fall, wu=2 * math.pi * 70e6, wp2=2 * math.pi * 200e6, vos=-0.4e-3):
+    """A follower whose error is the model loop's on a slow tone plus lag times the slope, with the lag
+    a function of the input in each direction."""
+    omega = 2 * math.pi * 1e6
+    time = [index * 0.5e-9 for index in range(6021)]
+    inp, out = [], []
+    for moment in time:
+        v = 0.9 + 0.6 * math.sin(omega * moment)
+        slope = 0.6 * omega * math.cos(omega * moment)
+        curve = -0.6 * omega ** 2 * math.sin(omega * moment)
+        lag = lag_rise(v) if slope > 0 else lag_fall(v)
+        error = vos - slope / wu - curve * (1 / (wu * wp2) - 1 / wu ** 2) + lag * slope
+        inp.append(v)
+        out.append(v + error)
+    points = block_params.table_points(1.8)
+    tables = {"points": points, "wu": [wu] * len(points), "wp2": [wp2] * len(points),
+              "vos": [vos] * len(points)}
+    return time, inp, out, tables
+
+
+def test_slope_offsets_of_a_known_follower():
+    """0.3 ns rising near the lower edge, 0.1 ns falling everywhere; the peaks and the grid's ends carry
+    no slope."""
+    rise = lambda v: 0.3e-9 if 0.55 <= v <= 0.7 else 0.0  # noqa: E731
+    time, inp, out, tables = follower_on_a_tone(rise, lambda v: 0.1e-9)
+    lags = block_params.slope_offsets(time, inp, out, tables)
+    points = tables["points"]
+    for index, level in enumerate(points):
+        if level < 0.31 or level > 1.49:
+            assert lags["lag_rise"][index] == 0.0 and lags["lag_fall"][index] == 0.0
+        elif 0.4 < level < 1.4:
+            assert lags["lag_fall"][index] == pytest.approx(0.1e-9, abs=0.005e-9)
+            if 0.575 <= level <= 0.675:
+                assert lags["lag_rise"][index] == pytest.approx(0.3e-9, abs=0.01e-9)
+            elif level < 0.525 or level > 0.725:
+                assert abs(lags["lag_rise"][index]) < 0.005e-9
+
+
+def test_slope_offsets_without_lag_are_zero():
+    time, inp, out, tables = follower_on_a_tone(lambda v: 0.0, lambda v: 0.0)
+    lags = block_params.slope_offsets(time, inp, out, tables)
+    assert max(abs(value) for value in lags["lag_rise"] + lags["lag_fall"]) < 0.002e-9
+
+
+def test_slope_offsets_of_a_short_record_fail():
+    time, inp, out, tables = follower_on_a_tone(lambda v: 0.0, lambda v: 0.0)
+    with pytest.raises(BlockError, match="does not cover"):
+        block_params.slope_offsets(time[:4000], inp[:4000], out[:4000], tables)
+
+
+def test_slope_offsets_of_a_still_input_fail():
+    time, _, out, tables = follower_on_a_tone(lambda v: 0.0, lambda v: 0.0)
+    with pytest.raises(BlockError, match="does not move"):
+        block_params.slope_offsets(time, [0.9] * len(time), out, tables)

@@ -26,6 +26,7 @@ def parameters(supply, vos, points=None):
         "cmid_narrow": 0.05e-12, "cout_narrow": 1.3e-12, "c1n": 16.2e-12, "rs1": 30.0,
         "c2n": 7.6e-12, "rs2": 80.0, "zout_num1": 1.57e11, "zout_num0": 4.49e17,
         "zout_den1": 1.05e9, "zout_den0": 8.77e17,
+        "lag_rise": [0.1e-9 * index for index in range(count)], "lag_fall": [-0.05e-9] * count,
     }
 
 
@@ -43,6 +44,8 @@ def test_header_keeps_table_order_and_sets(tmp_path):
     text = path.read_text()
     assert table(text, "CORNER", "vos") == pytest.approx([3e-3, -1e-3, 2e-3])
     assert table(text, "LOW", "vos") == pytest.approx([-2e-3, 4e-3, 1e-3])
+    assert table(text, "CORNER", "lag_rise") == pytest.approx([0.0, 0.1e-9, 0.2e-9])
+    assert table(text, "LOW", "lag_fall") == pytest.approx([-0.05e-9] * 3)
     assert "`define KOWHAI_SUPPLY_LOW 1.700000000e+00" in text
     assert ".table_points(3), .table_first(2.000000000e-01), .table_step(2.500000000e-02)" in text
     assert ".slew_rise(1.500000000e+08), .slew_fall(3.000000000e+08)" in text

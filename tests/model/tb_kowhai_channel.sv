@@ -43,11 +43,12 @@ module tb_kowhai_channel;
   // UNITS
   typedef enum bit [3:0] {
     IDEAL, IDEAL_UNEQUAL, RISE_SLOWER, FALL_SLOWER, OVERLOAD, OFFSET,
-    TYPICAL, TYPICAL_HALF_STEP, OUTPUT_IMPEDANCE, NARROW, MODE_CHANGE, CLOCK_1NS, CLOCK_10NS
+    TYPICAL, TYPICAL_HALF_STEP, OUTPUT_IMPEDANCE, NARROW, MODE_CHANGE, CLOCK_1NS, CLOCK_10NS,
+    SLOPE_OFFSET
   } unit_name;
-  localparam int UNITS = 13;
+  localparam int UNITS = 14;
   localparam real TSTEP [UNITS] = '{1e-9, 1e-9, 0.1e-9, 0.1e-9, 1e-9, 1e-9, 1e-9, 1e-9, 1e-9,
-                                    1e-9, 1e-9, 1e-9, 10e-9};
+                                    1e-9, 1e-9, 1e-9, 10e-9, 1e-9};
 
   logic [UNITS-1:0] clocks;
   logic [UNITS-1:0] narrow;
@@ -157,6 +158,14 @@ module tb_kowhai_channel;
       .wp2('{default: WP2_TYPICAL}), .cin('{default: CIN_TYPICAL}), .vos('{default: 0.0})
   ) clock_10ns (.clk(clocks[CLOCK_10NS]), .narrow(narrow[CLOCK_10NS]), .vin(vin[CLOCK_10NS]),
                 .vout(vout[CLOCK_10NS]));
+
+  // 2 ns of lag on a rising input, none on a falling one
+  kowhai_channel #(
+      .tstep(TSTEP[SLOPE_OFFSET]), .substeps(8), `BARE, .rs(RS), .r1(R1), .r2(R2), .c1(C1),
+      .c2(C2), .wu('{default: W_IDEAL}), .wp2('{default: W_IDEAL}), .cin('{default: 0.0}),
+      .vos('{default: 0.0}), .lag_rise('{default: 2e-9}), .lag_fall('{default: 0.0})
+  ) slope_offset (.clk(clocks[SLOPE_OFFSET]), .narrow(narrow[SLOPE_OFFSET]),
+                  .vin(vin[SLOPE_OFFSET]), .vout(vout[SLOPE_OFFSET]));
 
   // CHECKS
   int passed, failed;
@@ -481,6 +490,16 @@ module tb_kowhai_channel;
                                                         : 100.0, 0.0, 2.0);
     hold(CLOCK_10NS, MID + 0.3, 2e-6);
     check("step_10ns_settled_v", vout[CLOCK_10NS], MID + 0.3, 1e-4);
+
+    // j. slope offset on 1 V/us ramps each way; the ideal loop's own lag is 1 V/us over wu
+    hold(SLOPE_OFFSET, 0.5, 1e-6);
+    for (int count = 1; count <= 600; count++) tick(SLOPE_OFFSET, 0.5 + 1e6 * real'(count) * 1e-9);
+    check("ramp_up_offset_mv", 1e3 * (vout[SLOPE_OFFSET] - (0.5 + 0.6 - 1e6 * (RS + R1 + R2) * C2)),
+          2.0 - 1e3 * 1e6 / W_IDEAL, 0.02);
+    hold(SLOPE_OFFSET, 1.1, 1e-6);
+    for (int count = 1; count <= 600; count++) tick(SLOPE_OFFSET, 1.1 - 1e6 * real'(count) * 1e-9);
+    check("ramp_down_offset_mv", 1e3 * (vout[SLOPE_OFFSET] - (1.1 - 0.6 + 1e6 * (RS + R1 + R2) * C2)),
+          1e3 * 1e6 / W_IDEAL, 0.02);
 
     $display("model bench: %0d passed, %0d failed", passed, failed);
     if (failed > 0) $fatal(1, "model bench: %0d checks failed", failed);
