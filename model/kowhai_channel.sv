@@ -11,24 +11,24 @@ module kowhai_channel #(
     parameter real rs = 100.0,          // ohm, source impedance, 100 ohm in the benches
 
     // normal mode, kowhai_rc alone at vdd/2 with narrow low
-    parameter real r1 = 2827.4,         // ohm, at DC
-    parameter real r2 = 2827.4,         // ohm, at DC
-    parameter real c1 = 16.04e-12,      // F, at 1 MHz
-    parameter real c2 = 8.03e-12,       // F, at 1 MHz
-    parameter real cmid = 0.15e-12,     // F, shunt on mid
-    parameter real cout = 0.05e-12,     // F, shunt on out
+    parameter real r1 = 2804.4,         // ohm, at DC
+    parameter real r2 = 2804.4,         // ohm, at DC
+    parameter real c1 = 16.053e-12,     // F, at 1 MHz
+    parameter real c2 = 8.103e-12,      // F, at 1 MHz
+    parameter real cmid = 0.211e-12,    // F, shunt on mid
+    parameter real cout = 0.078e-12,    // F, shunt on out
 
     // narrow mode, kowhai_rc alone at vdd/2 with narrow high
-    parameter real r1_narrow = 2827.4,
-    parameter real r2_narrow = 2827.4,
-    parameter real c1_narrow = 16.04e-12,
-    parameter real c2_narrow = 8.03e-12,
-    parameter real cmid_narrow = 0.05e-12,
-    parameter real cout_narrow = 0.25e-12,
-    parameter real c1n = 16.04e-12,     // F, bank on mid, in series with rs1 to out
-    parameter real rs1 = 60.0,          // ohm, S1
-    parameter real c2n = 8.03e-12,      // F, bank on inp, in series with rs2 to vss
-    parameter real rs2 = 100.0,         // ohm, S2
+    parameter real r1_narrow = 2804.4,
+    parameter real r2_narrow = 2804.4,
+    parameter real c1_narrow = 15.947e-12,
+    parameter real c2_narrow = 8.362e-12,
+    parameter real cmid_narrow = 0.022e-12,
+    parameter real cout_narrow = 0.861e-12,
+    parameter real c1n = 16.159e-12,    // F, bank on mid, in series with rs1 to out
+    parameter real rs1 = 47.1,          // ohm, S1
+    parameter real c2n = 7.698e-12,     // F, bank on inp, in series with rs2 to vss
+    parameter real rs2 = 101.4,         // ohm, S2
 
     // Closed-loop output impedance of the follower into 3 pF,
     // (zout_num1 s + zout_num0) / (s^2 + zout_den1 s + zout_den0), fitted over 30 to 50 MHz
@@ -48,7 +48,8 @@ module kowhai_channel #(
     parameter real wp2 [64] = '{default: 1.306e9},  // rad/s, loop into 3 pF, 1 MHz gain and PM
     parameter real cin [64] = '{default: 59.9e-15}, // F, follower inp admittance at 1 MHz
     parameter real vos [64] = '{default: -0.40e-3}, // V, follower DC sweep, vout - vin
-    // s, follower error per unit input slope beyond the loop's, rising and falling, on a tone
+    // s, follower error per unit input slope beyond the loop's, rising and falling, on a tone;
+    // none by default
     parameter real lag_rise [64] = '{default: 0.0},
     parameter real lag_fall [64] = '{default: 0.0}
 ) (
