@@ -139,6 +139,9 @@ datasheet: layout-plot $(VENV)/ok
 		$(foreach corner,tt slow fast,--response $(corner) \
 			$(DATASHEET)/filter_ac.$(corner)/spec/filter_ac/$(corner)/ac_record.txt \
 			$(DATASHEET)/model_check.$(corner)/spec/model_check/$(corner)/model_response.txt \
+			--narrow-response $(corner) \
+			$(DATASHEET)/filter_ac.$(corner)/spec/filter_ac/$(corner)_narrow_1/ac_record.txt \
+			$(DATASHEET)/model_check.$(corner)/spec/model_check/$(corner)/model_response_narrow.txt \
 			--gm $(corner) $(DATASHEET)/input_gm.$(corner)/spec/input_gm/$(corner)/gm_record.txt) \
 		--step $(DATASHEET)/opamp_step.tt/spec/opamp_step/tt/step_record.txt \
 		--spectrum $(DATASHEET)/filter_thd.tt/spec/filter_thd/tt_vdd_1.7/thd_record.txt \

@@ -41,7 +41,7 @@ def dbc(amplitude, carrier):
 
 
 # FREQUENCY RESPONSE
-def frequency_response(folder, corners):
+def frequency_response(folder, corners, name):
     figure = Figure(figsize=SIZE)
     axes = figure.subplots()
     for index, (corner, transistor_path, model_path) in enumerate(corners):
@@ -58,7 +58,7 @@ def frequency_response(folder, corners):
     axes.set_ylabel("Gain (dB)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    return save(figure, folder, "frequency_response.png")
+    return save(figure, folder, name)
 
 
 # STEP INTO 3 PF
@@ -156,16 +156,19 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     parser.add_argument("--response", nargs=3, action="append", default=[],
                         metavar=("CORNER", "TRANSISTOR_RECORD", "MODEL_RECORD"))
+    parser.add_argument("--narrow-response", nargs=3, action="append", default=[],
+                        metavar=("CORNER", "TRANSISTOR_RECORD", "MODEL_RECORD"))
     parser.add_argument("--step", metavar="RECORD")
     parser.add_argument("--spectrum", nargs=2, metavar=("TRANSISTOR_RECORD", "MODEL_LONG_RECORD"))
     parser.add_argument("--cycles", type=int, default=LONG_CYCLES, help="tone periods in the long record")
     parser.add_argument("--gm", nargs=2, action="append", default=[], metavar=("CORNER", "RECORD"))
     args = parser.parse_args(argv)
 
-    if not (args.response or args.step or args.spectrum or args.gm):
+    if not (args.response or args.narrow_response or args.step or args.spectrum or args.gm):
         parser.error("no record given")
     try:
         distinct(args.response)
+        distinct(args.narrow_response)
         distinct(args.gm)
         folder = Path(args.out)
         try:
@@ -175,7 +178,9 @@ def main(argv=None):
 
         written = []
         if args.response:
-            written.append(frequency_response(folder, args.response))
+            written.append(frequency_response(folder, args.response, "frequency_response.png"))
+        if args.narrow_response:
+            written.append(frequency_response(folder, args.narrow_response, "frequency_response_narrow.png"))
         if args.step:
             written.append(step_response(folder, args.step))
         if args.spectrum:

@@ -26,7 +26,7 @@ MIN_WINDOW = 4e-6       # s of whole periods in a tone's window, one period at l
 REFERENCE_TONE = 10e3   # Hz, the gain reference of the f3dB search
 PROBE_AMPLITUDE = 1e-3  # V
 SEARCH_LOW, SEARCH_HIGH = 1e6, 20e6
-RESPONSE_POINTS = [1e5 * 10 ** (index / 8) for index in range(22)]  # 100 kHz to 56 MHz
+RESPONSE_POINTS = [1e5 * 10 ** (index / 8) for index in range(25)]  # 100 kHz to 100 MHz
 THD_TONE, THD_AMPLITUDE = 1e6, 0.6
 THD_START, THD_PERIODS, THD_STOP = 3e-6, 4, 7.01e-6  # filter_thd's window
 LONG_SAMPLES, LONG_CYCLES, LONG_RATE, LONG_SETTLE = 65536, 6553, 10e6, 20e-6
@@ -186,8 +186,9 @@ def harmonic_gap(model_levels, transistor_levels, floor=HARMONIC_FLOOR):
     return abs(model_levels[order] - transistor_levels[order]), order
 
 
-def write_response(model, level, path):
-    gain_db = model_gain(model, "corner", level)
+# The half clock keeps 20 samples a period up to 100 MHz.
+def write_response(model, level, path, narrow=False):
+    gain_db = model_gain(model, "fine", level, narrow)
     lines = ["frequency gain_db"]
     lines += [f"{frequency:.9e} {gain_db(frequency):.9e}" for frequency in RESPONSE_POINTS]
     path.write_text("\n".join(lines) + "\n")
@@ -304,6 +305,7 @@ def check(directory, corner, supply, header, netlist):
     figures["model_f3db_narrow_mhz"] = model_f3db(model, "corner", level, narrow=True) * 1e-6
     figures["transistor_f3db_narrow_mhz"] = narrow["f3db_mhz"]
     write_response(model, level, directory / "model_response.txt")
+    write_response(model, level, directory / "model_response_narrow.txt", narrow=True)
 
     for mode, response in (("", normal), ("_narrow", narrow)):
         pairs = stop_band(model, level, response, bool(mode))

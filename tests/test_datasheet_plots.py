@@ -12,7 +12,8 @@ import matplotlib  # noqa: F401
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "datasheet_plots.py"
 CASES = ROOT / "tests" / "cases"
-PLOTS = ["frequency_response.png", "step_response.png", "thd_spectrum.png", "gm_profile.png"]
+PLOTS = ["frequency_response.png", "frequency_response_narrow.png", "step_response.png", "thd_spectrum.png",
+         "gm_profile.png"]
 CORNERS = {"tt": 4.805e6, "slow": 3.866e6, "fast": 6.059e6}
 
 
@@ -48,7 +49,12 @@ def records(folder):
                               [(f, butterworth_db(f, f3db)) for f in sparse])
         gm = write_columns(folder / f"gm_{corner}.txt", ["v-sweep", "gm"],
                            [(0.2 + 0.025 * k, 5e-4 * (1 + 0.05 * math.sin(k / 5))) for k in range(57)])
-        arguments += ["--response", corner, transistors, model, "--gm", corner, gm]
+        narrow = write_columns(folder / f"ac_narrow_{corner}.txt", ["frequency", "gain_db"],
+                               [(f, butterworth_db(f, f3db / 2)) for f in wide])
+        narrow_model = write_columns(folder / f"model_narrow_{corner}.txt", ["frequency", "gain_db"],
+                                     [(f, butterworth_db(f, f3db / 2)) for f in sparse])
+        arguments += ["--response", corner, transistors, model, "--gm", corner, gm,
+                      "--narrow-response", corner, narrow, narrow_model]
 
     step_record = transient.write_record(folder / "step.txt", ["v(out)"], [step], 420e-9, 0.5e-9, 2e-9)
     thd_record = transient.write_record(folder / "thd.txt", ["v(vout)"], [tone], 7.01e-6, 0.5e-9, 2e-9)
@@ -101,6 +107,15 @@ def test_corner_given_twice_fails(tmp_path):
     result = run("--out", tmp_path / "plots", "--gm", "tt", record, "--gm", "tt", record)
     assert result.returncode == 1
     assert not (tmp_path / "plots" / "gm_profile.png").exists()
+
+
+def test_narrow_response_without_gain_fails(tmp_path):
+    transistors = write_columns(tmp_path / "ac.txt", ["frequency", "gain_db"], [(1e5, 0.0), (1e6, -0.1)])
+    model = write_columns(tmp_path / "model.txt", ["frequency", "gain"], [(1e5, 0.0), (1e6, -0.1)])
+    result = run("--out", tmp_path / "plots", "--narrow-response", "tt", transistors, model)
+    assert result.returncode == 1
+    assert "gain_db" in result.stderr
+    assert not (tmp_path / "plots" / "frequency_response_narrow.png").exists()
 
 
 def test_no_record_fails(tmp_path):
