@@ -211,3 +211,35 @@ The landed model and the plan beyond the specification (the narrow cutoff, the m
      - Open, because the network is not drawn yet and runs as a schematic. Once it is drawn, the top plates are strapped on met4 over their via3 rows only, or the in-footprint met4-to-met3 coupling is removed from the project's own extraction by a committed script. Listed in signoff/pending.
      - To come with the drawn network: a test that extracts one drawn unit MIM and prints it against the card's value, and f3db and f3db_narrow at every corner on the drawn network.
      - Nothing yet. The network of today's runs is the schematic with fixed wire loads.
+   * - N2
+     - The two cutoffs share R1 = R2. With S2 at 400 ohm and S1 at 300 ohm the narrow f3dB falls 4 %, and the idle banks lower the normal f3dB by 1.6 to 2.3 %, so joint centring leaves about 1.2 % of margin instead of 3 %.
+     - serious
+     - S1 a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 60 and 150 um at L 0.35 um, S2 an nfet_01v8 of 15 um, T1 and T2 least-size lvt gates, all four capacitors of one 8 pF cap_mim_m3_1 unit, and R1 = R2 at 10.97 um, which centres both modes together. Run on copies of filter_ac's decks against the network without banks, the switches shift the narrow f3dB by -0.79, -0.95 and -0.82 % (tt, slow, fast) against 1.5 %, and the idle banks the normal f3dB by -1.93, -1.76 and -2.09 % against 2 %. The plan's 2 % is missed at fast by 0.09 %, with the bank plates estimated at 60 fF a unit, and is listed. The resistors are single segments, so their heads' drift is that of the locked rows.
+     - filter_ac at every corner in both modes (rows f3db and f3db_narrow, with their margins printed); rc_switches (rows switch_s1, switch_s2, inp_junction_slope); ``make crossings`` in both modes (doc/crossings.md)
+     - f3db 4.750, 3.829 and 5.979 MHz, least margin 2.09 % (slow, to 3.75 MHz). f3db_narrow 2.422, 1.943 and 3.059 MHz, least margin 2.12 % (fast, to 3.125 MHz). S1 at most 52.7, 87.4 and 41.2 ohm over 0.25 to 1.45 V, S2 97.2, 96.4 and 109.7 ohm, and the slope on inp 3.23, 3.76 and 2.37 fF/V. At the crossings both modes miss at the four points that pair a passive corner with the other temperature end, as the normal mode did before, and S2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low (listed).
+   * - N3
+     - The narrow network's elements had no shunt to ground, while S1's junctions and C1n's plate load out and the idle bank loads mid, so the port admittances would miss by 0.34 to 1.06 % against 0.2 %.
+     - serious
+     - scripts/block_params.py reads cmid and cout in both modes from kowhai_rc's own block run in that mode, and in narrow mode each bank as its own branch with its switch resistance (c1n with rs1, c2n with rs2). The model carries them, and model_rc_narrow holds the narrow mode's port admittances.
+     - model_check at every corner (model_rc, model_rc_narrow); tests/test_block_params.py on a switched network of known elements with both shunts (tests/cases/block_rc_known.spice)
+     - model_rc 0.020, 0.023 and 0.017 % and model_rc_narrow 0.019, 0.021 and 0.018 % against 0.2 %. At tt cmid is 211 fF and cout 78 fF in the normal mode, 22 and 861 fF in narrow mode, with c1n 16.16 pF behind rs1 47.1 ohm and c2n 7.70 pF behind rs2 101.4 ohm.
+   * - N4
+     - An output impedance of series R and L puts a pole near -1e10 rad/s in the model, and explicit Runge-Kutta diverges above about a 2.3 ns clock with 8 sub-steps, while the datasheet allows 10 ns.
+     - serious
+     - The output impedance is a second-order section, (zout_num1 s + zout_num0) / (s^2 + zout_den1 s + zout_den0), with its resistance from the 1 MHz point of the block run and the other three coefficients fitted over 30 to 50 MHz. The model chooses its sub-steps from the clock, so that an upper bound on its fastest rate (the loop, the output impedance and the fastest network node added) times the sub-step stays at 2, inside RK4's real-axis limit of 2.78, and stops with $fatal if that takes more than 100,000 sub-steps.
+     - the model bench (a 10 ns clock case on the default set, output impedance included); model_check at every corner (model_stop_band at a 1 ns clock); tests/test_model_check.py (the $fatal bound)
+     - The model bench reads 4.7463 MHz at a 1 ns clock and 4.7153 MHz at 10 ns (-0.65 %), stable. The fit is within 1.42 % in magnitude and 0.92 degrees in phase over 30 to 50 MHz at every corner. model_stop_band 0.096, 0.142 and 0.092 dB against 1.5 dB.
+   * - N5
+     - The planted fault that exchanges the inverter outputs at S1 and T1 patches only the schematic, so once kowhai_rc is drawn the benches would read an unchanged extraction and the fault run would fail.
+     - serious
+     - Today kowhai_rc runs as its schematic, and tests/faults/narrow_inverters_swapped.patch patches spice/rc_network.spice, which the benches read. Once the network is drawn, the patch must change its layout too, with build = "make layout". That half stays open with N1 and is listed.
+     - The fault run of ``signoff run signoff/kowhai.toml``
+     - The fault is caught through spec:f3db_narrow, which reads 1.781 to 2.805 MHz over tt, slow and fast, below its window at slow.
+   * - N6
+     - With the supply off, a signal on vin forward-biases the network's PMOS diffusions on inp, mid and out into their wells.
+     - minor
+     - Stated in the datasheet's absolute ratings, with the current that the supply_off bench reads.
+     - ``signoff sim signoff/kowhai.toml supply_off --corner C`` at tt, slow and fast (no row)
+     - Through 100 ohm, vin draws 14.5, 8.3 and 30.5 uA at 0.9 V and 229, 202 and 272 uA at 1.8 V, all of it out of the vdd pin. At 1.8 V and tt, 165.5 uA flows through T1's PMOS junctions on mid and 51.8 uA through T2's on inp into their n-wells, and 11.6 uA through S1 and T1 into the op-amp's output.
+
+Three figures of the plan differ from the circuit. S1 is 60 and 150 um, not about 100 and 250 um, because its junctions on mid cost the normal mode's margin and 87 ohm at slow is inside the budget. The normal-to-narrow edge recovers in 493 and 611 ns at tt and slow, not about 0.6 and 0.8 us, and the return edge in 117 to 172 ns. The current with the supply off is 8 to 31 uA at 0.9 V on vin, not about 0.1 mA, because the path runs through the T1 and T2 junctions and R1 in series, and reaches 0.2 to 0.27 mA only at 1.8 V.

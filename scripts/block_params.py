@@ -493,6 +493,12 @@ class BlockRuns:
 
     # OUTPUT IMPEDANCE
 
+    def follower_record(self, folder, name, title, body, scale, columns):
+        """Runs a follower deck that writes name.txt, and returns its path and record."""
+        self.run(folder, name, self.deck(title, body, ["opamp.spice"]), [f"{name}.txt"])
+        path = self.folder / folder / f"{name}.txt"
+        return path, read(path, scale, columns)
+
     def output_impedance(self, supply):
         """Closed-loop output impedance of the follower into 3 pF at vdd/2, as
         (num1 s + num0) / (s^2 + den1 s + den0): num0/den0 is the 1 MHz resistance, the rest is
@@ -513,11 +519,9 @@ class BlockRuns:
             f"wrdata zout.txt {names}",
             ".endc",
         ]
-        text = self.deck(f"kowhai_opamp follower output impedance into 3 pF at {supply / 2:g} V", body,
-                         ["opamp.spice"])
-        self.run(folder, "zout", text, ["zout.txt"])
-        path = self.folder / folder / "zout.txt"
-        record = read(path, "frequency", ["zout_re", "zout_im"])
+        path, record = self.follower_record(
+            folder, "zout", f"kowhai_opamp follower output impedance into 3 pF at {supply / 2:g} V", body,
+            "frequency", ["zout_re", "zout_im"])
         try:
             return fit_output_impedance(record["frequency"],
                                         [complex(a, b) for a, b in zip(record["zout_re"], record["zout_im"])])
@@ -651,11 +655,9 @@ class BlockRuns:
             "wrdata tone.txt v(inp) v(out)",
             ".endc",
         ]
-        text = self.deck(f"kowhai_opamp follower on a {TONE_HZ:g} Hz {2 * TONE_AMPLITUDE:g} Vpp tone", body,
-                         ["opamp.spice"])
-        self.run(folder, "tone", text, ["tone.txt"])
-        path = self.folder / folder / "tone.txt"
-        record = read(path, "time", ["v(inp)", "v(out)"])
+        path, record = self.follower_record(
+            folder, "tone", f"kowhai_opamp follower on a {TONE_HZ:g} Hz {2 * TONE_AMPLITUDE:g} Vpp tone", body,
+            "time", ["v(inp)", "v(out)"])
         try:
             return slope_offsets(record["time"], record["v(inp)"], record["v(out)"], tables)
         except BlockError as error:

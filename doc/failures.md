@@ -168,3 +168,25 @@ The first model_check at tt stopped with "window 2e-06 to 0.000102 s is outside 
 ## The 1 MHz point of the loop sweep
 
 A loop sweep of 40 points a decade from 100 kHz to 2 GHz put its nearest point at 1.00055 MHz, because ngspice spreads the points of a sweep to end exactly on its stop frequency. The sweep now ends on a whole decade (10 GHz), which keeps 1 MHz on a point, and the single-frequency readings use three points (ac lin 3), since ngspice gives one point for two.
+
+## Idle banks against both cutoffs
+
+The first cut of the narrow banks had S1 at 100/250 um, S2 at 20 um, T1 and T2 at 1/2 um, and the bank plates estimated at 130 and 65 fF. In the normal mode the idle banks lowered f3dB by 2.32, 2.13 and 2.51 % (tt, slow, fast) against the plan's 2 %, and no single R1 = R2 gave both modes 2 % of margin: the normal mode needed the cutoff up by at least 1.1 %, the narrow mode allowed at most 0.7 %. The load is S1's bank-side junctions and C1n's plates on mid, and C2n's plate on inp. S1 is now 60/150 um (87 ohm at slow against 100), S2 15 um, the plates are re-estimated at 60 fF a unit from Magic's met3 area and edge capacitance, and R1 = R2 are 10.97 um long.
+
+Two more changes were tried on copies and not kept. C1n turned over, with its lower plate fixed on out and the switches on its top plate, took the normal shift to -1.31 % but the narrow shift to -2.9 % against 1.5 %. S1 at 54/135 um read -2.05 % at fast, still over 2 %, with S1 at 97 ohm. The normal shift stays at -2.09 % at fast (-1.93 % at tt, -1.76 % at slow), while both modes keep more than 2 % of margin, and the item is listed.
+
+## Channel forming in the bank switches
+
+With T1 and T2 at 1/2 um, the capacitance into inp stepped by about 5 fF between 0.5 and 0.95 V at slow as T2's channel formed, which the 5 fF/V slope budget does not allow. T1 and T2 are now least-size lvt gates (0.42/0.35 um), and the slope is read with mid held at the port level, so that it is inp's own: 3.76 fF/V at slow.
+
+## S2 at the hot crossings
+
+S2 at 15 um reads 96 to 110 ohm at tt, slow and fast, but 133.3 ohm at slow_hot and 121.2 ohm at fast_low against 120. At 18 um it holds both crossings (111.0 and 101.0 ohm), but the inp junction slope rises to 4.45 fF/V at slow and 4.59 at slow_hot against 5, and the narrow margin at fast falls from 2.12 to 2.05 %. S2 stays at 15 um and the two crossings are listed.
+
+## Model harmonics without the pairs' lag
+
+With the output impedance and the network shunts in place, the model's harmonics still missed the transistors' by 15.9 dB at tt (H8 -92.8 against -76.9 dBc, H7 -78.9 against -65.8, H5 -71.7 against -64.8). Block runs placed the cause in the op-amp: the network behind an ideal follower gives H3 to H9 below -92 dBc, the output load moves nothing by more than 0.1 dB, and the DC offset is smooth within 0.26 mV, but the follower's error has 0.7 to 0.9 mV glitches where the input enters the zener's range, because the pair that turns on lags the input. The model now carries a follower offset in proportion to the input's slope, one table for each direction, from a block run of the op-amp alone on the THD tone with the loop's own error taken out first. model_harmonics then reads 1.88, 0.73 and 2.65 dB.
+
+## Output impedance of the model
+
+Two forms of the op-amp's closed-loop output impedance were tried before the one in the model. A current into the model's own output pole, with one capacitance as its parameter, missed the phase by 10 to 15 degrees over 30 to 50 MHz (57.5 against 70.7 degrees at 42 MHz at tt), because the two-pole loop fit does not give the real loop's phase there. A second-order impedance with all four coefficients fitted over 30 to 50 MHz alone gave -1.1 ohm at DC and the wrong phase at 1 MHz, because the band does not hold the low end. The resistance is now taken from the 1 MHz point and the other three coefficients fitted over the band.
