@@ -21,7 +21,9 @@ xc1nb mid bank1 sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 xc2n inp bank2 sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 
 * MODE INVERTERS
-* normal is high in the normal mode, engage in the narrow mode
+* normal is high in the normal mode, engage in the narrow mode. The mode is static, so the
+* inverters are small: 1.0 to 1.5 ns edges on S1's gates at tt, slow and fast, read from the
+* gates in mode_change's circuit. PMOS twice the NMOS puts the threshold near mid-supply.
 xmn1 normal narrow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 normal narrow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 engage normal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
