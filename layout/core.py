@@ -3,13 +3,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import (Canvas, Channel, Mim, Mos, Resistor, Strip, TRUNK_PITCH, TRUNK_W, gate_widths,
-                  junctions, snap, via2, via3)
+from draw import (Canvas, Mim, Mos, Resistor, draw_trunks, gate_widths, junctions, label_ports,
+                  plan_trunks, stack_rows, trunk_at, via3)
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "vbp", "vbpc", "vbn", "vbnc", "vbtp", "vbtn"]
-ROW_GAP = 1200
-WELL_GAP = 1400
-N_GAP = 400
 LANDING = 1700  # metal 3 keeps 1.34 um from a MIM's bottom plate
 
 
@@ -171,80 +168,24 @@ MIMS = [  # name, width, length, top plate net, bottom plate net
 ]
 
 
-def body_of(unit):
-    return unit.body if isinstance(unit, Mos) and unit.kind == "p" else None
-
-
-def place_row(canvas, units, y0):
-    """Draws one row from the left and returns its strips and its top edge."""
-    strips = []
-    cursor = 0
-    previous = None
-    bottom = min(unit.bottom if isinstance(unit, Mos) else -1000 for unit in units)
-    top = y0
-    for unit in units:
-        if isinstance(unit, tuple):
-            left_net, resistor, right_net = unit
-            cursor += 1300
-            x = cursor
-            y = y0 - bottom
-            heads = resistor.draw(canvas, x, y)
-            for net, (h0, h1) in zip((left_net, right_net), heads):
-                strips.append(Strip(net, h0, h0 + 290, y + resistor.height - 20))
-            cursor = x + resistor.width + 1300
-            top = max(top, y + resistor.height)
-            previous = None
-            continue
-        if previous is not None:
-            if unit.kind == "p" and previous.kind == "p":
-                cursor += 0 if body_of(unit) == body_of(previous) else WELL_GAP
-            else:
-                cursor += N_GAP
-        x = cursor - unit.left
-        y = y0 - bottom
-        strips += unit.draw(canvas, x, y)
-        cursor = x + unit.right
-        top = max(top, y + unit.top)
-        previous = unit
-    return strips, top
-
-
 def build(path):
     canvas = Canvas("kowhai_core")
     rows = floorplan()
     mim_top = max(Mim(w, l).height for _, w, l, _, _ in MIMS)
     landing = mim_top + LANDING
-    y = landing + LANDING
-    channels = []
-    for units in rows:
-        strips, top = place_row(canvas, units, y)
-        nets = []
-        for strip in strips:
-            if strip.net not in nets:
-                nets.append(strip.net)
-        channel = Channel(top + 400, nets)
-        channels.append((channel, strips))
-        y = channel.y + channel.height() + ROW_GAP
+    channels = stack_rows(canvas, rows, landing + LANDING)
 
     # TRUNKS
-    trunks = plan_trunks(channels, landing)
-    for channel, strips in channels:
-        extra = {}
-        for net, x, y0, y1 in trunks:
-            if net in channel.nets and y0 <= channel.track_y(net) <= y1:
-                extra.setdefault(net, []).append(x)
-        spans = channel.connect(canvas, strips)
-        for net, xs in extra.items():
-            ty = channel.track_y(net)
-            low, high = spans[net]
-            low, high = min([low] + xs), max([high] + xs)
-            canvas.rect("met2", low - 160, ty - 150, high + 160, ty + 150)
-            for x in xs:
-                via2(canvas, x, ty)
-    for net, x, y0, y1 in trunks:
-        if y1 - y0 < 1000:
-            y1 = y0 + 1000
-        canvas.rect("met3", x - TRUNK_W / 2, y0 - 200, x + TRUNK_W / 2, y1 + 200)
+    # The capacitor plates' trunks come first, since their positions are fixed.
+    fixed = []
+    cursor = 0
+    for name, w, l, top_net, bottom_net in MIMS:
+        mim = Mim(w, l)
+        fixed += [(top_net, cursor + 200 + mim.w / 2, landing),
+                  (bottom_net, cursor + 200 + mim.w + 1400, landing)]
+        cursor += mim.width + 1500
+    trunks = plan_trunks(channels, fixed, PORTS)
+    draw_trunks(canvas, channels, trunks)
 
     # MIM CAPACITORS
     cursor = 0
@@ -257,71 +198,9 @@ def build(path):
             via3(canvas, x, landing)
         cursor += mim.width + 1500
 
-    # PORTS
-    for net in PORTS:
-        for tnet, x, y0, y1 in trunks:
-            if tnet == net:
-                canvas.label("met3", x, (y0 + y1) / 2, net)
-                break
-        else:
-            raise ValueError(f"port {net} has no trunk")
+    label_ports(canvas, trunks, PORTS)
     canvas.write(path)
     return canvas, rows
-
-
-def plan_trunks(channels, landing):
-    """Metal 3 trunks, one a net that spans rows, at the free slot nearest its strips."""
-    trunks = []
-
-    def free(x, y0, y1):
-        return all(abs(x - tx) >= TRUNK_PITCH or y1 + 2000 < t0 or y0 - 2000 > t1
-                   for _, tx, t0, t1 in trunks)
-
-    def take(net, preferred, y0, y1, exact=False):
-        preferred = snap(preferred)
-        for offset in range(0, 4000):
-            for x in (preferred + offset * 100, preferred - offset * 100):
-                if x > TRUNK_PITCH and free(x, y0, y1):
-                    trunks.append((net, x, y0, y1))
-                    return
-            if exact:
-                raise ValueError(f"no room for the trunk of {net} at {preferred}")
-        raise ValueError(f"no room for the trunk of {net}")
-
-    rows_of = {}
-    xs_of = {}
-    for channel, strips in channels:
-        for strip in strips:
-            rows_of.setdefault(strip.net, set()).add(channel.track_y(strip.net))
-            xs_of.setdefault(strip.net, []).append((strip.x0 + strip.x1) / 2)
-
-    # MIM plates first, since their positions are fixed
-    cursor = 0
-    for name, w, l, top_net, bottom_net in MIMS:
-        mim = Mim(w, l)
-        for net, x in ((top_net, cursor + 200 + mim.w / 2),
-                       (bottom_net, cursor + 200 + mim.w + 1400)):
-            ys = sorted(rows_of[net])
-            take(net, x, landing, ys[-1], exact=True)
-        cursor += mim.width + 1500
-    for net, ys in sorted(rows_of.items()):
-        ys = sorted(ys)
-        if len(ys) < 2 and net not in PORTS:
-            continue
-        count = 3 if net in ("vdd", "vss") else 1
-        xs = sorted(xs_of[net])
-        for k in range(count):
-            x = xs[int((k + 0.5) * len(xs) / count)]
-            take(net, x, ys[0], ys[-1])
-    return trunks
-
-
-def trunk_at(trunks, net, x0, x1):
-    for tnet, x, y0, y1 in trunks:
-        if tnet == net and x0 <= x <= x1:
-            return x
-    raise ValueError(f"no trunk of {net} under its capacitor plate")
-
 
 
 def drawn_rows():

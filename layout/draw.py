@@ -390,3 +390,152 @@ def gate_widths(mos):
             width, _ = result.get(instance, (0.0, 0.0))
             result[instance] = (width + mos.width / 1000, mos.length / 1000)
     return result
+
+
+# ROWS
+ROW_GAP = 1200
+WELL_GAP = 1400
+N_GAP = 400
+RESISTOR_GAP = 1300
+
+
+def body_of(unit):
+    return unit.body if isinstance(unit, Mos) and unit.kind == "p" else None
+
+
+def place_row(canvas, units, y0, x0=0):
+    """Draws one row from x0 to the right and returns its strips and its top edge.
+
+    A unit is a Mos or a (left net, Resistor, right net) tuple.
+    """
+    strips = []
+    cursor = x0
+    previous = None
+    bottom = min(unit.bottom if isinstance(unit, Mos) else -1000 for unit in units)
+    top = y0
+    for unit in units:
+        if isinstance(unit, tuple):
+            left_net, resistor, right_net = unit
+            cursor += RESISTOR_GAP
+            x = cursor
+            y = y0 - bottom
+            heads = resistor.draw(canvas, x, y)
+            for net, (h0, h1) in zip((left_net, right_net), heads):
+                strips.append(Strip(net, h0, h0 + 290, y + resistor.height - 20))
+            cursor = x + resistor.width + RESISTOR_GAP
+            top = max(top, y + resistor.height)
+            previous = None
+            continue
+        if previous is not None:
+            if unit.kind == "p" and previous.kind == "p":
+                cursor += 0 if body_of(unit) == body_of(previous) else WELL_GAP
+            else:
+                cursor += N_GAP
+        x = cursor - unit.left
+        y = y0 - bottom
+        strips += unit.draw(canvas, x, y)
+        cursor = x + unit.right
+        top = max(top, y + unit.top)
+        previous = unit
+    return strips, top
+
+
+def stack_rows(canvas, rows, y0, x0=0):
+    """Rows upwards from y0, each with its metal 2 channel above; returns [(channel, strips)]."""
+    channels = []
+    y = y0
+    for units in rows:
+        strips, top = place_row(canvas, units, y, x0)
+        nets = []
+        for strip in strips:
+            if strip.net not in nets:
+                nets.append(strip.net)
+        channel = Channel(top + 400, nets)
+        channels.append((channel, strips))
+        y = channel.y + channel.height() + ROW_GAP
+    return channels
+
+
+# TRUNKS
+def plan_trunks(channels, fixed=(), ports=(), spread=("vdd", "vss")):
+    """Metal 3 trunks, one a net that spans rows, at the free slot nearest its strips.
+
+    fixed holds (net, x, y0) for trunks that must start at y0 at exactly x, such as a
+    capacitor plate's landing; they are taken first. A port gets a trunk even in one row,
+    and each net of spread gets three. Returns [(net, x, y0, y1)].
+    """
+    trunks = []
+
+    def free(x, y0, y1):
+        return all(abs(x - tx) >= TRUNK_PITCH or y1 + 2000 < t0 or y0 - 2000 > t1
+                   for _, tx, t0, t1 in trunks)
+
+    def take(net, preferred, y0, y1, exact=False):
+        preferred = snap(preferred)
+        for offset in range(0, 4000):
+            for x in (preferred + offset * 100, preferred - offset * 100):
+                if x > TRUNK_PITCH and free(x, y0, y1):
+                    trunks.append((net, x, y0, y1))
+                    return
+            if exact:
+                raise ValueError(f"no room for the trunk of {net} at {preferred}")
+        raise ValueError(f"no room for the trunk of {net}")
+
+    rows_of = {}
+    xs_of = {}
+    for channel, strips in channels:
+        for strip in strips:
+            rows_of.setdefault(strip.net, set()).add(channel.track_y(strip.net))
+            xs_of.setdefault(strip.net, []).append((strip.x0 + strip.x1) / 2)
+
+    for net, x, y0 in fixed:
+        take(net, x, y0, sorted(rows_of[net])[-1], exact=True)
+    for net, ys in sorted(rows_of.items()):
+        ys = sorted(ys)
+        if len(ys) < 2 and net not in ports:
+            continue
+        count = 3 if net in spread else 1
+        xs = sorted(xs_of[net])
+        for k in range(count):
+            x = xs[int((k + 0.5) * len(xs) / count)]
+            take(net, x, ys[0], ys[-1])
+    return trunks
+
+
+def draw_trunks(canvas, channels, trunks):
+    """Each channel's tracks, joined by via 2 to the trunks that cross them, then the trunks."""
+    for channel, strips in channels:
+        extra = {}
+        for net, x, y0, y1 in trunks:
+            if net in channel.nets and y0 <= channel.track_y(net) <= y1:
+                extra.setdefault(net, []).append(x)
+        spans = channel.connect(canvas, strips)
+        for net, xs in extra.items():
+            ty = channel.track_y(net)
+            low, high = spans[net]
+            low, high = min([low] + xs), max([high] + xs)
+            canvas.rect("met2", low - 160, ty - 150, high + 160, ty + 150)
+            for x in xs:
+                via2(canvas, x, ty)
+    for net, x, y0, y1 in trunks:
+        if y1 - y0 < 1000:
+            y1 = y0 + 1000
+        canvas.rect("met3", x - TRUNK_W / 2, y0 - 200, x + TRUNK_W / 2, y1 + 200)
+
+
+def trunk_at(trunks, net, x0, x1):
+    for tnet, x, y0, y1 in trunks:
+        if tnet == net and x0 <= x <= x1:
+            return x
+    raise ValueError(f"no trunk of {net} between {x0} and {x1}")
+
+
+def label_ports(canvas, trunks, ports):
+    """Each port's label at the middle of its first trunk."""
+    for net in ports:
+        for tnet, x, y0, y1 in trunks:
+            if tnet == net:
+                canvas.label("met3", x, (y0 + y1) / 2, net)
+                break
+        else:
+            raise ValueError(f"port {net} has no trunk")
