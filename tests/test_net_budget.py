@@ -57,7 +57,7 @@ def test_over_budget_is_reported_not_failed():
     states = {net: row[2] for net, row in table(result.stdout).items()}
     assert [net for net in NETS if states[net] == "over"] == ["gp", "outn1", "inp", "xin_ntail"]
     assert all(states[net] == "ok" for net in NETS if net not in ("gp", "outn1", "inp", "xin_ntail"))
-    assert "4 of 12 nets over budget" in result.stdout
+    assert "kowhai_core: 4 of 12 nets over budget" in result.stdout
 
 
 def test_coupling_counts_on_both_nets_and_repeats_add():
@@ -115,3 +115,23 @@ def test_garbled_line_fails(tmp_path, old, new):
 
 def test_garbled_case_fails():
     assert run(extracted=CASES / "wiring_garbled.spice").returncode != 0
+
+
+# NETWORK
+
+def test_network_budget_reads_its_own_cell():
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "budget_rc_extracted.spice"),
+                             "--cell", "kowhai_rc", "--schematic", str(CASES / "budget_rc.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    fields = [line.split() for line in result.stdout.splitlines() if line.startswith("inp ")]
+    assert len(fields) == 1
+    assert float(fields[0][1]) == pytest.approx(34.0)  # 12 fF to vss, 20 fF to mid, 2 fF to out
+    assert fields[0][2:4] == ["30", "over"]
+    assert "kowhai_rc: 1 of 1 nets over budget" in result.stdout
+
+
+def test_network_budget_refuses_the_core_netlist():
+    result = subprocess.run([sys.executable, str(SCRIPT), str(EXTRACTED), "--cell", "kowhai_rc",
+                             "--schematic", str(CASES / "budget_rc.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
