@@ -11,6 +11,8 @@
 *   vbtp  pfet_01v8 8/0.35 per 10 uA, PMOS input tail (Vdsat about 0.11 V)
 
 * MASTER
+* The ibias and vbp mirrors are each one row of single fingers, each on its own island with its
+* source on the left, interleaved about the master with a dummy at each end. xmp4 is three fingers.
 * 2.5 uA/sq, Vgs 0.72 V at tt; the bench current lands here
 xmn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -32,10 +34,11 @@ xmn3a vbtp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xmn3b vbtp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn3c vbtp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn3d vbtp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3a vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3b vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3c vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3d vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* One finger each, sharing strips in one row, so the end copies take a whole source strip.
+xmp3a vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xmp3b vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xmp3c vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xmp3d vbtp vbtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 * NMOS SINK LINE
 xmp6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -45,8 +48,9 @@ xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * 30 uA into an lvt diode at the density of the summing circuit's bottom cascodes, over 15 kohm.
 * The folding nodes then sit at the resistor drop (0.38 to 0.45 V over the corners), which leaves
 * room for the degeneration under the bottom mirror and still 0.2 V under gn.
-xmp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmn4 vbnc vbnc nsnk vss sky130_fd_pr__nfet_01v8_lvt w=21.2 l=0.35 ad=6.15 as=6.15 pd=42.98 ps=42.98
+xmp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* Two fingers around the drain.
+xmn4 vbnc vbnc nsnk vss sky130_fd_pr__nfet_01v8_lvt w=21.2 l=0.35 ad=3.074 as=6.148 pd=21.78 ps=43.56
 xrn4 nsnk vss vss sky130_fd_pr__res_high_po w=1 l=45
 
 * NMOS TAIL LINE
@@ -56,19 +60,9 @@ xmp5a vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xmp5b vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp5c vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp5d vbtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn5a vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmn5b vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmn5c vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmn5d vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* WIRE LOADS
-cw1 ibias vss 5f
-cw2 vbp vss 5f
-cw3 vbpc vss 5f
-cw4 vbtp vss 5f
-cw5 vbnc vss 5f
-cw6 vbtn vss 5f
-cw7 vbn vss 5f
-cw8 psrc vss 5f
-cw9 nsnk vss 5f
+* One finger each, sharing strips as on the PMOS tail line.
+xmn5a vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.203 as=0.406 pd=1.69 ps=3.38
+xmn5b vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.203 as=0.203 pd=1.69 ps=1.69
+xmn5c vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.203 as=0.203 pd=1.69 ps=1.69
+xmn5d vbtn vbtn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.203 as=0.406 pd=1.69 ps=3.38
 .ends kowhai_bias
