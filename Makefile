@@ -10,7 +10,8 @@ MISMATCH_CONFIG := sweeps/mismatch.toml
 MISMATCH_OUT := build/mismatch
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-GDS     := build/layout/kowhai_core.gds
+LAYOUT_DIR := build/layout
+GDS     := $(LAYOUT_DIR)/kowhai_core.gds
 EXTRACTED := build/extracted/kowhai_core.spice
 VENV    := build/venv
 MODEL_BUILD := build/model
@@ -24,14 +25,19 @@ all: channel
 # LAYOUT
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/bias.py $(LAYOUT_DIR)/kowhai_bias.gds
+	$(KLAYOUT_PYTHON) layout/rc.py $(LAYOUT_DIR)/kowhai_rc.gds
+	$(KLAYOUT_PYTHON) layout/channel.py $(LAYOUT_DIR)/kowhai_channel.gds
 
-# The committed picture of the drawn core
+# The committed pictures of the drawn core and of the assembled channel
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(GDS) doc/plots/core_layout.png
+	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT_DIR)/kowhai_channel.gds doc/plots/channel_layout.png 800 760
 
 # EXTRACTION
 extract: layout
 	signoff extract signoff/core.toml kowhai_core
+	signoff extract signoff/rc.toml kowhai_rc
 
 # The input stage's benches take their wiring from this committed list; run after a layout change.
 wiring: extract
@@ -45,6 +51,7 @@ wiring-check: extract
 
 budgets: extract
 	$(PYTHON) scripts/net_budget.py $(EXTRACTED)
+	$(PYTHON) scripts/net_budget.py build/extracted/kowhai_rc.spice --cell kowhai_rc
 
 # CHANNEL AT ONE CORNER
 channel: layout

@@ -312,6 +312,49 @@ class Mim:
         return top, tab
 
 
+class StrappedMim:
+    """cap_mim_m3_1 whose top plate is strapped on metal 4 over a few via 3 rows only.
+
+    Magic counts metal 4 over the metal 3 plate as wiring between the plates, so the straps
+    cover a few per cent of the plate. They run along x across the whole plate, at the
+    fractions of its length in places (default: straps evenly spread), and the caller joins
+    them outside the metal 3 footprint. The metal 3 plate has no tab.
+    """
+
+    STRAP_W = 400
+    CAPM_ENCLOSURE = 200
+
+    def __init__(self, width, length, straps=4, places=None):
+        self.w, self.l = snap(width * 1000), snap(length * 1000)
+        self.places = places or [(k + 0.5) / straps for k in range(straps)]
+        self.width = self.w + 2 * self.CAPM_ENCLOSURE
+        self.height = self.l + 2 * self.CAPM_ENCLOSURE
+
+    def strap_ys(self, y):
+        """Centre lines of the straps for a plate whose lower edge is at y."""
+        cy0 = y + self.CAPM_ENCLOSURE
+        return [snap(cy0 + place * self.l) for place in self.places]
+
+    def draw(self, canvas, x, y, x0=None, x1=None):
+        """Plate with its lower left corner at x, y; straps and their via rows from x0 to x1.
+
+        The straps default to the whole capm; a strap that runs on past capm has its via row
+        only over capm.
+        """
+        cx0, cy0 = x + self.CAPM_ENCLOSURE, y + self.CAPM_ENCLOSURE
+        cx1, cy1 = cx0 + self.w, cy0 + self.l
+        canvas.rect("met3", x, y, x + self.width, y + self.height)
+        canvas.rect("capm", cx0, cy0, cx1, cy1)
+        x0 = cx0 + 195 if x0 is None else x0
+        x1 = cx1 - 195 if x1 is None else x1
+        cut0, cut1 = max(cx0 + 300, x0 + 100), min(cx1 - 300, x1 - 100)
+        half = self.STRAP_W / 2
+        for ys in self.strap_ys(y):
+            canvas.cuts("via3", 200, 200, cut0, ys - 100, cut1, ys + 100)
+            canvas.rect("met4", x0, ys - half, x1, ys + half)
+        return (x, y, x + self.width, y + self.height)
+
+
 class Resistor:
     """res_high_po lying along x, heads on the left and right."""
 

@@ -17,4 +17,5 @@ def render(gds, png, width=600, height=1000):
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2])
+    size = [int(value) for value in sys.argv[3:5]]
+    render(sys.argv[1], sys.argv[2], *size)

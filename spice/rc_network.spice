@@ -4,9 +4,10 @@
 * RESISTORS
 * Length centres both cutoffs together on the extracted channel with the 100 ohm source: 2.1 %
 * above 3.75 MHz normal at slow and 2.1 % below 3.125 MHz narrow at fast. RC moves by 1.257x
-* slow and 0.782x fast.
-xr1 in mid vss sky130_fd_pr__res_high_po w=1.41 l=10.97
-xr2 mid inp vss sky130_fd_pr__res_high_po w=1.41 l=10.97
+* slow and 0.782x fast. Each is one strip, which Magic extracts as res_high_po_1p41; the
+* sign-off's models make that card the generic one at w = 1.41, so both read the same.
+xr1 in mid vss sky130_fd_pr__res_high_po w=1.41 l=10.915
+xr2 mid inp vss sky130_fd_pr__res_high_po w=1.41 l=10.915
 
 * CAPACITORS
 * One 8 pF unit for all four, so C1/C2 is 2 in both modes
@@ -51,11 +52,4 @@ xms2 bank2 engage vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.35 ad=2.175 as=4.35 p
 xmt2n bank2 normal inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt2p bank2 engage inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* The banks' lower plates to the substrate, met3 at 12.4 aF/um2 and 41 aF/um of edge
-cw1 mid vss 20f
-cw2 in vss 5f
-cw3 inp vss 5f
-cw4 bank1 vss 120f ; two units
-cw5 bank2 vss 60f ; one unit
 .ends kowhai_rc
