@@ -18,7 +18,7 @@ MODEL_BUILD := build/model
 VERILATOR ?= verilator
 DATASHEET := build/datasheet
 
-.PHONY: all channel corners crossings mismatch test unit signoff pending layout layout-plot extract wiring wiring-check budgets model-lint model-test datasheet clean
+.PHONY: all channel corners crossings $(CROSSING_RUNS) mismatch test unit signoff pending layout layout-plot extract wiring wiring-check budgets model-lint model-test datasheet clean
 
 all: channel
 
@@ -69,26 +69,29 @@ corners: layout
 
 # CROSSINGS OF THE RANGES
 # A failed sim only marks the run, so that every bench is seen at every crossing before the
-# target fails. Stretch misses leave the exit status at zero.
-crossings: layout
-	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT); \
-	for corner in $(CROSSINGS); do \
-		for bench in $(BENCHES); do \
-			log=$(CROSS_OUT)/$$corner.$$bench.log; \
-			signoff sim -j 1 --out $(CROSS_OUT)/$$corner.$$bench --corner $$corner \
-				$(CROSS_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at $$corner" >>$(CROSS_OUT)/failed; \
-			cat $$log; \
-		done; \
-	done; \
-	echo; echo "Rows missed at the crossings:"; \
+# target fails. Stretch misses leave the exit status at zero. The crossings are independent,
+# so `make -j 5 crossings` runs them side by side, one core each.
+CROSSING_RUNS := $(addprefix crossing-,$(CROSSINGS))
+
+crossings: $(CROSSING_RUNS)
+	@echo; echo "Rows missed at the crossings:"; \
 	for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
 			grep -h '^row .*, missed' $(CROSS_OUT)/$$corner.$$bench.log; \
 		done; \
 	done; \
-	if [ -s $(CROSS_OUT)/failed ]; then \
-		echo "Binding row missed or bench failed:"; cat $(CROSS_OUT)/failed; exit 1; \
+	if cat $(CROSS_OUT)/*.failed >/dev/null 2>&1; then \
+		echo "Binding row missed or bench failed:"; cat $(CROSS_OUT)/*.failed; exit 1; \
 	fi
+
+$(CROSSING_RUNS): crossing-%: layout
+	@mkdir -p $(CROSS_OUT); rm -rf $(CROSS_OUT)/$*.*; \
+	for bench in $(BENCHES); do \
+		log=$(CROSS_OUT)/$*.$$bench.log; \
+		signoff sim -j 1 --out $(CROSS_OUT)/$*.$$bench --corner $* \
+			$(CROSS_CONFIG) $$bench >$$log 2>&1 || echo "$$bench at $*" >>$(CROSS_OUT)/$*.failed; \
+		cat $$log; \
+	done
 
 # MISMATCH
 # Thirty samples of each bench at slow, then 300 offset samples at each corner.

@@ -21,14 +21,12 @@ let noise_uvrms = onoise_total*1e6
 print noise_uvrms
 
 * SHARES
-* The op-amp's share is what is left, so it holds the narrow switches and their inverters too.
-let network_sq = onoise_total_r.xch.xrc.xr1.rbody^2 + onoise_total_r.xch.xrc.xr1.rhead^2 + onoise_total_r.xch.xrc.xr2.rbody^2 + onoise_total_r.xch.xrc.xr2.rhead^2
+* An extracted leaf's devices are renumbered, so only the source's share is split off here.
+* signoff sim --schematic reads the network's and the op-amp's devices under their own names.
 let source_sq = onoise_total_rs^2
-let noise_rc_uvrms = sqrt(network_sq)*1e6
 let noise_rs_uvrms = sqrt(source_sq)*1e6
-let noise_opamp_uvrms = sqrt(onoise_total^2 - network_sq - source_sq)*1e6
-print noise_rc_uvrms
+let noise_channel_uvrms = sqrt(onoise_total^2 - source_sq)*1e6
 print noise_rs_uvrms
-print noise_opamp_uvrms
+print noise_channel_uvrms
 .endc
 .end

@@ -190,3 +190,27 @@ With the output impedance and the network shunts in place, the model's harmonics
 ## Output impedance of the model
 
 Two forms of the op-amp's closed-loop output impedance were tried before the one in the model. A current into the model's own output pole, with one capacitance as its parameter, missed the phase by 10 to 15 degrees over 30 to 50 MHz (57.5 against 70.7 degrees at 42 MHz at tt), because the two-pole loop fit does not give the real loop's phase there. A second-order impedance with all four coefficients fitted over 30 to 50 MHz alone gave -1.1 ohm at DC and the wrong phase at 1 MHz, because the band does not hold the low end. The resistance is now taken from the 1 MHz point and the other three coefficients fitted over the band.
+
+## Bias fingers outside their model bins
+
+The first drawing of kowhai_bias split its devices into fingers of 5, 2, 4 and 2.65 um. The extraction is simulated finger by finger, so those fingers fell into other model bins than the schematic's devices, and the extracted block delivered 8.61 uA on vbp against 9.69 uA on the schematic and 7.66 against 8.68 uA on vbtp (bias_lines at tt). Every finger now keeps its schematic device's width, and only devices of 7 um or more are split (xmp4 into three fingers of 10 um, xmn4 into two of 10.6 um). Every line then agrees with the schematic to five digits except vbnc, whose replica reads 9.67 against 9.31 uA at tt because the model's width terms differ within the bin.
+
+## Latch-up spacing in the bias block
+
+Magic's rules found seven p-diffusion spots more than 15 um from an n-tap (LU.3), because the 20 um PMOS mirror row had its only tap at its right end. The cascode line's devices, which carry their own tap, now sit at the mirror's left.
+
+## Resistor implant spacing
+
+R1, R2 and their dummies were first drawn 1.0 um apart, and KLayout's deck found rpm.2 (0.84 um between rpm shapes) between every pair. The strips are now 1.3 um apart.
+
+## inp over its budget in the first network drawing
+
+The first drawing of kowhai_rc put 37.2 fF of wiring on inp against 30 fF. A met4 strap across the whole of C2 and of C2n gave about 10.6 fF each to their lower plates, and inp's route was long. C2 and C2n now have short via3 rows (16 um) beside the column gap, joined there, and inp runs on met4 in the gap between the lower and the middle row of the array, so that it crosses no plate. S2 moved next to T2. inp now carries 24.7 fF (`make budgets`).
+
+## The network's natural frequency without its load
+
+The first row of signoff/rc.toml took the natural frequency of kowhai_rc alone, with out held at vdd/2 and inp unloaded, against the channel's windows. It read 3.127 MHz in the narrow mode at fast against 3.125 MHz, while the channel on the same network read 3.05 MHz with 2.4 % of margin, because the op-amp's input capacitance and its finite loop gain are not there to lower it (the schematic network with its old wire estimates read 3.14 MHz there too). The row now takes the channel's -3 dB frequency with the drawn network and the op-amp from its own schematics, which is the network's job with its real load.
+
+## Bias tracks crossing in the assembled channel
+
+The first channel script found no order of the metal 3 tracks between the core and the bias block, because vbpc's way down on metal 4 passed over the vss pin that lies under it in the bias block. vbpc now steps 1 um to the left before it goes down. A second try left vbtn's column 30 nm from its pin, so two via3 squares merged into one too long for via3.1 and the track between them was under met3's least area. A pin that lies within a pitch of its column now goes straight down to it on metal 4.
