@@ -209,14 +209,14 @@ The landed model and the plan beyond the specification (the narrow cutoff, the m
      - Magic counts each MIM about 4.5 % high, from the met4 strap over the met3 plate, which capm shields in reality. Once kowhai_rc runs from its extraction, f3dB at slow would fall to about 3.71 MHz against 3.75 MHz, and centring on that extraction would put the real network about 4 % high.
      - blocking
      - Open, because the network is not drawn yet and runs as a schematic. Once it is drawn, the top plates are strapped on met4 over their via3 rows only, or the in-footprint met4-to-met3 coupling is removed from the project's own extraction by a committed script. Listed in signoff/pending.
-     - To come with the drawn network: a test that extracts one drawn unit MIM and prints it against the card's value, and f3db and f3db_narrow at every corner on the drawn network.
-     - Nothing yet. The network of today's runs is the schematic with fixed wire loads.
+     - A test that extracts one drawn unit MIM and prints it against the card's value, and f3db and f3db_narrow at every corner on the drawn network.
+     - Repaired with the drawn network. Its figures are in the next table.
    * - N2
      - The two cutoffs share R1 = R2. With S2 at 400 ohm and S1 at 300 ohm the narrow f3dB falls 4 %, and the idle banks lower the normal f3dB by 1.6 to 2.3 %, so joint centring leaves about 1.2 % of margin instead of 3 %.
      - serious
      - S1 a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 60 and 150 um at L 0.35 um, S2 an nfet_01v8 of 15 um, T1 and T2 least-size lvt gates, all four capacitors of one 8 pF cap_mim_m3_1 unit, and R1 = R2 at 10.97 um, which centres both modes together. Run on copies of filter_ac's decks against the network without banks, the switches shift the narrow f3dB by -0.79, -0.95 and -0.82 % (tt, slow, fast) against 1.5 %, and the idle banks the normal f3dB by -1.93, -1.76 and -2.09 % against 2 %. The plan's 2 % is missed at fast by 0.09 %, with the bank plates estimated at 60 fF a unit, and is listed. The resistors are single segments, so their heads' drift is that of the locked rows.
      - filter_ac at every corner in both modes (rows f3db and f3db_narrow, with their margins printed); rc_switches (rows switch_s1, switch_s2, inp_junction_slope); ``make crossings`` in both modes (doc/crossings.md)
-     - f3db 4.750, 3.829 and 5.979 MHz, least margin 2.09 % (slow, to 3.75 MHz). f3db_narrow 2.422, 1.943 and 3.059 MHz, least margin 2.12 % (fast, to 3.125 MHz). S1 at most 52.7, 87.4 and 41.2 ohm over 0.25 to 1.45 V, S2 97.2, 96.4 and 109.7 ohm, and the slope on inp 3.23, 3.76 and 2.37 fF/V. At the crossings both modes miss at the four points that pair a passive corner with the other temperature end, as the normal mode did before, and S2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low (listed).
+     - On the drawn network, with R1 = R2 at 10.915 um (case D4 below): f3db 4.741, 3.824 and 5.964 MHz, least margin 1.98 % (slow, to 3.75 MHz). f3db_narrow 2.426, 1.947 and 3.064 MHz, least margin 1.96 % (fast, to 3.125 MHz). S1 at most 52.8, 88.0 and 41.2 ohm over 0.25 to 1.45 V, S2 97.7, 97.1 and 109.8 ohm, and the slope on inp 3.23, 3.76 and 2.37 fF/V. At the crossings both modes miss at the four points that pair a passive corner with the other temperature end, as the normal mode did before, and S2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low (listed).
    * - N3
      - The narrow network's elements had no shunt to ground, while S1's junctions and C1n's plate load out and the idle bank loads mid, so the port admittances would miss by 0.34 to 1.06 % against 0.2 %.
      - serious
@@ -232,9 +232,9 @@ The landed model and the plan beyond the specification (the narrow cutoff, the m
    * - N5
      - The planted fault that exchanges the inverter outputs at S1 and T1 patches only the schematic, so once kowhai_rc is drawn the benches would read an unchanged extraction and the fault run would fail.
      - serious
-     - Today kowhai_rc runs as its schematic, and tests/faults/narrow_inverters_swapped.patch patches spice/rc_network.spice, which the benches read. Once the network is drawn, the patch must change its layout too, with build = "make layout". That half stays open with N1 and is listed.
+     - The patch changes spice/rc_network.spice and, since the network is drawn, layout/rc.py too, with build = "make layout".
      - The fault run of ``signoff run signoff/kowhai.toml``
-     - The fault is caught through spec:f3db_narrow, which reads 1.781 to 2.805 MHz over tt, slow and fast, below its window at slow.
+     - Repaired with the drawn network. Its figures are in the next table.
    * - N6
      - With the supply off, a signal on vin forward-biases the network's PMOS diffusions on inp, mid and out into their wells.
      - minor
@@ -243,3 +243,63 @@ The landed model and the plan beyond the specification (the narrow cutoff, the m
      - Through 100 ohm, vin draws 14.5, 8.3 and 30.5 uA at 0.9 V and 229, 202 and 272 uA at 1.8 V, all of it out of the vdd pin. At 1.8 V and tt, 165.5 uA flows through T1's PMOS junctions on mid and 51.8 uA through T2's on inp into their n-wells, and 11.6 uA through S1 and T1 into the op-amp's output.
 
 Three figures of the plan differ from the circuit. S1 is 60 and 150 um, not about 100 and 250 um, because its junctions on mid cost the normal mode's margin and 87 ohm at slow is inside the budget. The normal-to-narrow edge recovers in 493 and 611 ns at tt and slow, not about 0.6 and 0.8 us, and the return edge in 117 to 172 ns. The current with the supply off is 8 to 31 uA at 0.9 V on vin, not about 0.1 mA, because the path runs through the T1 and T2 junctions and R1 in series, and reaches 0.2 to 0.27 mA only at 1.8 V.
+
+Review of the drawn bias block, network and channel
+----------------------------------------------------
+
+The bias block and the network were then drawn and the channel assembled from the three drawn leaves. Cases N1 and N5 of the review above are repaired here, and the drawing brought up the cases D1 to D5, where the plan was wrong or silent. Figures come from ``signoff run`` on signoff/kowhai.toml (every bench with kowhai_core, kowhai_bias and kowhai_rc each simulated from its Magic extraction), signoff/bias.toml, signoff/rc.toml and signoff/channel.toml (the whole channel flattened and extracted), unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 16 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+     - What the run shows today
+   * - N1
+     - Magic counts each MIM about 4.5 % high, from the met4 strap over the met3 plate, which capm shields in reality. On the drawn network that would put f3dB at slow near 3.71 MHz.
+     - blocking
+     - Fixed in the drawing. Each top plate is strapped on met4 only over a few via3 rows (four 0.4 um straps on the units of C1 and C1n, short 16 um rows beside the column gap on C2 and C2n), joined outside the met3 plates, so Magic's extraction serves as it is and no own extraction is needed.
+     - tests/test_mim_unit.py (one drawn unit through ``signoff extract``, against the card's value for its size, fails beyond 1.5 %); ``signoff extract signoff/rc.toml kowhai_rc``; f3db and f3db_narrow at every corner on the drawn network
+     - The unit extracts at 8070.2 fF against the card's 8026.4 fF (+0.55 %). In the network the wiring between the plates is 0.56 % of C1, 0.55 % of C1n, 0.13 % of C2 and 0.08 % of C2n. f3db 4.741, 3.824 and 5.964 MHz (tt, slow, fast), f3db_narrow 2.426, 1.947 and 3.064 MHz.
+   * - N5
+     - Once kowhai_rc is drawn, a fault that patches only its schematic leaves the extraction unchanged, and the fault run fails.
+     - serious
+     - tests/faults/narrow_inverters_swapped.patch exchanges the gates of S1 and T1 in spice/rc_network.spice and in layout/rc.py alike, and its entry in signoff/kowhai.toml rebuilds the layout (build = "make layout"), so LVS still matches and the extraction carries the slip.
+     - The fault run of ``signoff run signoff/kowhai.toml``
+     - Caught by spec:f3db_narrow at 1.785 MHz at slow (1.785 to 2.811 MHz over tt, slow and fast) on the extracted network.
+   * - D1
+     - The plan asks for R1 and R2 as interdigitated segments. Each segment brings back a head of about 221 ohm at 1.41 um, whose drift over temperature runs against the body's (case Q1), and the binding margins of the two modes sit at slow (cold) and fast (hot), so every head moves them apart.
+     - serious
+     - R1 and R2 are one strip each, side by side in one direction between two dummy strips, as case Q1 found for the wider strips. Magic names the drawn strips sky130_fd_pr__res_high_po_1p41, which the sign-off's models map to the generic card at w = 1.41 um (case Q4), so schematic and extraction read the same resistance.
+     - f3db and f3db_narrow with their margins printed; ``make crossings``
+     - See D4 for the margins.
+   * - D2
+     - The plan's row for kowhai_rc alone, its natural frequency with out held and inp unloaded, against the channel's windows, misses while the channel meets them: 3.127 MHz in the narrow mode at fast against 3.125 MHz, because the op-amp's input capacitance and finite loop gain are not there to lower it.
+     - minor
+     - The row of signoff/rc.toml takes the channel's -3 dB frequency on benches/rc_cutoff.spice, with the drawn network, the op-amp and its bias from their own schematics as its load, in both modes.
+     - rc_f3db and rc_f3db_narrow at tt, slow and fast
+     - rc_f3db 3.836 MHz at slow and 5.986 MHz at fast, rc_f3db_narrow 1.950 MHz at slow and 3.069 MHz at fast.
+   * - D3
+     - The bias block's row holds each line's current into a replica of the device that it feeds, at the drain level that the device sees in the op-amp. The short tail devices' output conductance holds vbtp and vbtn 8 to 16 % low there by design, so a limit that the block meets at every corner (20 %) does not catch a tail line that has lost one of its four diodes (14 to 22 %).
+     - minor
+     - None in this revision. The row catches a missing source copy (31 to 38 %), a short xmp4 (35 to 38 %), a tail line on the wrong diode and a cascode line without its triode device (51 % and more), read on edited copies of the schematic. Holding each replica's drain at its own line's voltage would give a tighter row.
+     - line_error of signoff/bias.toml at tt, slow and fast
+     - 13.2, 15.7 and 9.2 % against 20 %.
+   * - D4
+     - The drawn network loads the two modes unequally. Its wiring and its idle banks' real plates (bank1 141 fF and bank2 60 fF to the substrate, against the 120 and 60 fF estimated) lower the normal mode by about 0.6 % and the narrow mode by about 0.3 %, so the sum of the two binding margins falls from 4.21 % to 3.93 %, and the plan's 2 % a side cannot both hold.
+     - minor
+     - R1 = R2 shortened from 10.97 to 10.915 um, which centres the two modes together on the extraction. The plan's 2 % is missed by 0.02 and 0.04 % and listed (cutoff_margin).
+     - f3db and f3db_narrow at every corner, with their margins printed
+     - Least margins 1.98 % (normal, slow, to 3.75 MHz) and 1.96 % (narrow, fast, to 3.125 MHz). On the whole extracted channel (signoff/channel.toml) 3.824 MHz at slow and 3.064 MHz at fast.
+   * - D5
+     - filter_noise read the network's share of the noise by the schematic's device names, which an extracted leaf does not keep. ngspice then stopped on an invalid vector, and any ngspice error voids a run, so noise and noise_narrow read "not measured".
+     - minor
+     - filter_noise splits off only the source's share. The network's and the op-amp's devices are read by name with ``signoff sim --schematic``.
+     - filter_noise at every corner in both modes
+     - noise 163.5, 147.0 and 192.3 uVrms, noise_narrow 150.0, 132.8 and 181.0 uVrms (stretch rows, missed).
+
+The plan's area estimate counted 24 MIM units of 2 pF for the network. The network keeps the one 8 pF unit of its schematic, six units in two columns of three, and is 156.6 by 201.6 um (0.0316 mm2). The channel is 287.6 by 270.3 um (0.0777 mm2) against 0.1 mm2.

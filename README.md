@@ -6,6 +6,8 @@ The op-amp has complementary lvt input pairs whose total transconductance is hel
 
 The narrow banks are C1n, equal to C1 from mid to the switched node bank1, and C2n, equal to C2 from inp to bank2, all four built of one 8 pF cap_mim_m3_1 unit, so that C1/C2 is 2 and Q stays 0.707 in both modes. With narrow high, S1 (an lvt transmission gate) ties bank1 to out and S2 (an nfet_01v8) ties bank2 to vss. With narrow low, T1 and T2 (least-size lvt gates) tie each bank's lower plate to its upper plate's node, so the idle banks carry no charge and no node floats. Two inverters inside kowhai_rc drive the switch gates.
 
+The channel is drawn as one cell, kowhai_channel, 287.6 by 270.3 um (0.078 mm2), from three drawn leaves: the op-amp core, the bias block and the network. Each leaf passes DRC and LVS on its own and is simulated from its Magic extraction in every bench, and the whole channel passes DRC and LVS and meets its cutoff on its own extraction.
+
 A real-number SystemVerilog model of the channel, model/kowhai_channel.sv, serves chip-level simulation in Verilator, with its parameters taken from block runs at each corner. The channel's datasheet is doc/datasheet.md.
 
 ```
@@ -24,58 +26,71 @@ A real-number SystemVerilog model of the channel, model/kowhai_channel.sv, serve
 
 ## Results
 
-The figures below come from one `signoff run signoff/kowhai.toml` on this revision, made by `make test` on a clean clone (report in build/signoff/kowhai/report.json, per-corner values in build/signoff/kowhai/spec/values.csv). Every bench that holds kowhai_core simulates its Magic extraction (capacitance only), with the bias block and the network as schematics. zener_pm and gm_flatness come from the schematic input stage with its extracted wiring, and the stack margins from the schematic op-amp of opamp_bias. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
+The figures below come from one `signoff run` of each configuration in signoff/ on this revision, made by `make test` on a clean clone (report in build/signoff/NAME/report.json, per-corner values in build/signoff/NAME/spec/values.csv). Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The THD row runs every corner at 1.7 V.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 3.75 to 6.25 | 4.750 | 3.829 | 5.979 | MHz | extracted core |
-| thd (1.7 V) | at most -55 | -60.1 | -59.1 | -63.0 | dBc | extracted core |
-| ugf | at least 50 | 72.2 | 67.6 | 72.3 | MHz | extracted core |
-| phase_margin | at least 55 | 66.3 | 65.3 | 65.1 | deg | extracted core |
-| settling | at most 50 | 16.8 | 20.0 | 10.8 | ns | extracted core |
-| zener_pm | at least 45 | 89.8 | 89.6 | 90.0 | deg | schematic, extracted wiring |
-| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % | schematic, extracted wiring |
-| offset_low, sigma of 30 samples | at most 4 | 2.71 | | | mV | extracted core |
-| offset_mid, sigma of 30 samples | at most 4 | 2.51 | | | mV | extracted core |
-| offset_high, sigma of 30 samples | at most 4 | 2.56 | | | mV | extracted core |
-| power | at most 3.6 | 3.04 | | | mW | extracted core |
-| function_pass | -0.5 to 0.5 | 0.013 | 0.007 | 0.009 | dB | extracted core |
-| function_reject | at least 15 | 25.7 | 29.2 | 22.0 | dB | extracted core |
-| startup | at most 5 | 0.24 | 0.33 | 0.14 | us | extracted core |
-| sar_kick (project row) | at most 50 | 10.7 | 12.4 | 19.4 | ns | extracted core |
-| startup_late_bias (project row) | at most 5 | 0.44 | 0.67 | 0.35 | us | extracted core |
-| startup_slow_supply (project row) | at most 5 | 0 | 0 | 0 | us | extracted core |
-| channel_ugf (project row) | at least 50 | 60.2 | 57.8 | 56.5 | MHz | extracted core |
-| channel_pm (project row) | at least 55 | 69.7 | 68.6 | 69.3 | deg | extracted core |
-| stack_source_margin (project row) | at least 0 | 0.285 | 0.118 | 0.464 | V | schematic |
-| stack_sink_margin (project row) | at least 0 | 0.602 | 0.285 | 0.974 | V | schematic |
-| f3db_narrow (project row) | 1.875 to 3.125 | 2.422 | 1.943 | 3.059 | MHz | extracted core |
-| thd_narrow (project row, 0.5 MHz, 1.7 V) | at most -55 | -66.6 | -65.5 | -69.6 | dBc | extracted core |
-| channel_ugf_narrow (project row) | at least 50 | 63.6 | 60.7 | 60.8 | MHz | extracted core |
-| channel_pm_narrow (project row) | at least 55 | 67.4 | 66.3 | 67.2 | deg | extracted core |
-| mode_change (project row) | at most 2000 | 493 | 611 | 492 | ns | extracted core |
-| startup_narrow (project row) | at most 5 | 0.27 | 0.48 | 0.20 | us | extracted core |
-| switch_s1 (project row) | at most 100 | 52.7 | 87.4 | 41.2 | ohm | schematic network |
-| switch_s2 (project row) | at most 120 | 97.2 | 96.4 | 109.7 | ohm | schematic network |
-| inp_junction_slope (project row) | at most 5 | 3.23 | 3.76 | 2.37 | fF/V | schematic network |
-| noise (stretch) | at most 120 | 162.8 | 146.4 | 191.2 | uVrms | extracted core |
-| noise_narrow (stretch) | at most 120 | 149.2 | 132.2 | 179.9 | uVrms | extracted core |
-| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | schematic, extracted wiring |
-| model_f3db | at most 3 | 0.077 | 0.058 | 0.102 | % | model against extracted core |
-| model_f3db_narrow (project row) | at most 3 | 0.003 | 0.002 | 0.026 | % | model against extracted core |
-| model_thd (project row) | at most 3 | 0.55 | 0.25 | 0.43 | dB | model against extracted core |
-| model_harmonics (project row) | at most 3 | 1.88 | 0.73 | 2.65 | dB | model against extracted core |
-| model_stop_band (project row) | at most 1.5 | 0.096 | 0.142 | 0.092 | dB | model against extracted core |
-| model_f3db_step (project row) | at most 0.2 | 0.037 | 0 | 0.037 | % | model |
-| model_rc (project row) | at most 0.2 | 0.020 | 0.023 | 0.017 | % | model against schematic network |
-| model_rc_narrow (project row) | at most 0.2 | 0.019 | 0.021 | 0.018 | % | model against schematic network |
+| f3db | 3.75 to 6.25 | 4.741 | 3.824 | 5.964 | MHz | extracted leaves |
+| thd (1.7 V) | at most -55 | -60.2 | -59.2 | -62.9 | dBc | extracted leaves |
+| ugf | at least 50 | 72.1 | 67.5 | 72.2 | MHz | extracted leaves |
+| phase_margin | at least 55 | 66.3 | 65.2 | 65.2 | deg | extracted leaves |
+| settling | at most 50 | 16.7 | 19.9 | 10.8 | ns | extracted leaves |
+| zener_pm | at least 45 | 89.8 | 89.6 | 90.0 | deg | schematic input stage, extracted wiring and bias |
+| gm_flatness | at most 20 | 8.2 | 10.7 | 7.6 | % | schematic input stage, extracted wiring, bias and network |
+| offset_low, sigma of 30 samples | at most 4 | 2.81 | | | mV | extracted leaves |
+| offset_mid, sigma of 30 samples | at most 4 | 2.51 | | | mV | extracted leaves |
+| offset_high, sigma of 30 samples | at most 4 | 3.03 | | | mV | extracted leaves |
+| power | at most 3.6 | 3.04 | | | mW | extracted leaves |
+| function_pass | -0.5 to 0.5 | 0.013 | 0.008 | 0.009 | dB | extracted leaves |
+| function_reject | at least 15 | 25.8 | 29.3 | 22.1 | dB | extracted leaves |
+| startup | at most 5 | 0.24 | 0.33 | 0.14 | us | extracted leaves |
+| sar_kick (project row) | at most 50 | 10.6 | 12.4 | 19.3 | ns | extracted leaves |
+| startup_late_bias (project row) | at most 5 | 0.43 | 0.68 | 0.35 | us | extracted leaves |
+| startup_slow_supply (project row) | at most 5 | 0 | 0 | 0 | us | extracted leaves |
+| channel_ugf (project row) | at least 50 | 60.1 | 57.7 | 56.4 | MHz | extracted leaves |
+| channel_pm (project row) | at least 55 | 69.2 | 68.1 | 68.8 | deg | extracted leaves |
+| stack_source_margin (project row) | at least 0 | 0.285 | 0.118 | 0.464 | V | schematic op-amp blocks, extracted bias |
+| stack_sink_margin (project row) | at least 0 | 0.602 | 0.285 | 0.974 | V | schematic op-amp blocks, extracted bias |
+| f3db_narrow (project row) | 1.875 to 3.125 | 2.426 | 1.947 | 3.064 | MHz | extracted leaves |
+| thd_narrow (project row, 0.5 MHz, 1.7 V) | at most -55 | -66.6 | -65.6 | -69.6 | dBc | extracted leaves |
+| channel_ugf_narrow (project row) | at least 50 | 63.5 | 60.6 | 60.7 | MHz | extracted leaves |
+| channel_pm_narrow (project row) | at least 55 | 66.9 | 65.8 | 66.8 | deg | extracted leaves |
+| mode_change (project row) | at most 2000 | 492 | 610 | 494 | ns | extracted leaves |
+| startup_narrow (project row) | at most 5 | 0.23 | 0.47 | 0.20 | us | extracted leaves |
+| switch_s1 (project row) | at most 100 | 52.8 | 88.0 | 41.2 | ohm | extracted network |
+| switch_s2 (project row) | at most 120 | 97.7 | 97.1 | 109.8 | ohm | extracted network |
+| inp_junction_slope (project row) | at most 5 | 3.23 | 3.76 | 2.37 | fF/V | extracted network |
+| noise (stretch) | at most 120 | 163.5 | 147.0 | 192.3 | uVrms | extracted leaves |
+| noise_narrow (stretch) | at most 120 | 150.0 | 132.8 | 181.0 | uVrms | extracted leaves |
+| gm_flatness_stretch (stretch) | at most 10 | 8.2 | 10.7 | 7.6 | % | as gm_flatness |
+| model_f3db | at most 3 | 0.006 | 0.021 | 0.031 | % | model against extracted leaves |
+| model_f3db_narrow (project row) | at most 3 | 0.023 | 0.002 | 0.025 | % | model against extracted leaves |
+| model_thd (project row) | at most 3 | 0.54 | 0.24 | 0.46 | dB | model against extracted leaves |
+| model_harmonics (project row) | at most 3 | 1.92 | 0.71 | 2.47 | dB | model against extracted leaves |
+| model_stop_band (project row) | at most 1.5 | 0.095 | 0.074 | 0.079 | dB | model against extracted leaves |
+| model_f3db_step (project row) | at most 0.2 | 0 | 0 | 0 | % | model |
+| model_rc (project row) | at most 0.2 | 0.051 | 0.056 | 0.045 | % | model against extracted network |
+| model_rc_narrow (project row) | at most 0.2 | 0.045 | 0.048 | 0.041 | % | model against extracted network |
 | model_sfdr (stretch, reported only) | none | 65.7 | 63.2 | 67.4 | dBc | model |
 
-Each f3dB row's bench prints its margin to both ends of its window. The least are 2.09 % in the normal mode (slow, to 3.75 MHz) and 2.12 % in the narrow mode (fast, to 3.125 MHz), because both cutoffs share R1 and R2 and are centred together.
+The other configurations of signoff/ judge each drawn cell alone, and the whole channel:
 
-The same run judges the drawn core alone through `signoff run signoff/core.toml`, which ends SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and core_pm of 71.3, 70.0 and 69.3 degrees at tt, slow and fast. input_gm reads the input capacitance with kowhai_rc attached in the normal mode, 73.6, 69.7 and 83.5 fF peak to peak over its sweep at tt, slow and fast. The op-amp's own switched step is budgeted at 80 fF and read 70.5, 62.8 and 76.8 fF with the input stage alone before the network was attached (the input stage has not changed since). The network's junctions add a smooth slope, budgeted by the project row inp_junction_slope, and take the sum over 80 fF at fast.
+| Configuration | Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| signoff/core.toml | core_pm | at least 55 | 71.3 | 70.0 | 69.3 | deg | extracted core, schematic bias |
+| signoff/bias.toml | line_error | at most 20 | 13.2 | 15.7 | 9.2 | % | extracted bias block |
+| signoff/rc.toml | rc_f3db | 3.75 to 6.25 | 4.757 | 3.836 | 5.986 | MHz | extracted network, schematic op-amp |
+| signoff/rc.toml | rc_f3db_narrow | 1.875 to 3.125 | 2.430 | 1.950 | 3.069 | MHz | extracted network, schematic op-amp |
+| signoff/channel.toml | channel_f3db | 3.75 to 6.25 | 4.740 | 3.824 | 5.963 | MHz | extracted channel |
+| signoff/channel.toml | channel_f3db_narrow | 1.875 to 3.125 | 2.426 | 1.947 | 3.064 | MHz | extracted channel |
 
-The netlist column of values.csv reads "schematic" for every row of signoff/kowhai.toml, a configuration of kind models, including the rows whose benches hold kowhai_core. Those benches simulate the Magic extraction all the same, as each run's cells.spice shows (build/signoff/kowhai/spec/BENCH/CORNER/cells.spice begins with "kowhai_core, extracted by Magic"), so the Source column above is the one to read, and values.csv is not to be read alone. model_check's rows compare the model with the transistor channel on the extracted core. model_rc compares the model's four network elements with kowhai_rc's schematic.
+Each ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. "Extracted leaves" means that kowhai_core, kowhai_bias and kowhai_rc are each simulated from their own Magic extraction (capacitance only) and joined as in spice/channel.spice. "Extracted channel" means the assembled kowhai_channel, flattened and extracted whole, so that the wiring between the leaves is in the figure. On filter_ac the two agree within 0.02 % at every corner in both modes, so the wires between the leaves cost the cutoff almost nothing.
+
+Each f3dB row's bench prints its margin to both ends of its window. The least are 1.98 % in the normal mode (slow, to 3.75 MHz) and 1.96 % in the narrow mode (fast, to 3.125 MHz), because both cutoffs share R1 and R2 and are centred together. The plan asked for 2 % a side, which the drawn network's loads leave just out of reach (listed as cutoff_margin).
+
+input_gm reads the input capacitance with kowhai_rc attached in the normal mode, 73.6, 69.8 and 83.4 fF peak to peak over its sweep at tt, slow and fast. The op-amp's own switched step is budgeted at 80 fF and read 70.5, 62.8 and 76.8 fF with the input stage alone before the network was attached (the input stage has not changed since). The network's junctions add a smooth slope, budgeted by the project row inp_junction_slope, and take the sum over 80 fF at fast.
+
+The netlist column of values.csv reads "configured" for every row of signoff/kowhai.toml, a configuration of kind models. Each run's cells.spice names what was simulated (build/signoff/kowhai/spec/BENCH/CORNER/cells.spice begins with "kowhai_rc, extracted by Magic", then the bias block and the core), so the Source column above is the one to read. Benches that include a block's own file (input_gm, zener_loop and opamp_bias the input stage or the op-amp blocks) run that block as its schematic beside the extracted leaves.
 
 The stretch rows noise, noise_narrow and gm_flatness_stretch are missed (gm_flatness_stretch at slow only). signoff/pending lists every open item with its reason.
 
@@ -131,38 +146,38 @@ It then writes the header, builds the model and its bench model/kowhai_channel_r
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| model_f3db_mhz | 4.7460 | 3.8263 | 5.9734 | MHz |
-| transistor_f3db_mhz | 4.7496 | 3.8285 | 5.9794 | MHz |
-| f3db_error_pct (row model_f3db, at most 3) | 0.077 | 0.058 | 0.102 | % |
-| model_f3db_narrow_mhz | 2.4216 | 1.9431 | 3.0579 | MHz |
-| transistor_f3db_narrow_mhz | 2.4215 | 1.9430 | 3.0587 | MHz |
-| f3db_narrow_error_pct (row model_f3db_narrow, at most 3) | 0.003 | 0.002 | 0.026 | % |
-| stop_band_error_db, 10 to 50 MHz (row model_stop_band, at most 1.5) | 0.096 | 0.142 | 0.092 | dB |
-| stop_band_transistor_least_db | -34.15 at 42.2 MHz | -35.39 at 37.6 MHz | -30.89 at 42.2 MHz | dB |
-| stop_band_model_there_db | -34.20 | -35.50 | -30.94 | dB |
-| stop_band_narrow_error_db (printed) | 0.204 | 0.221 | 0.222 | dB |
-| model_thd_dbc, 1.7 V | -60.68 | -59.37 | -63.42 | dBc |
-| transistor_thd_dbc, 1.7 V | -60.13 | -59.12 | -62.99 | dBc |
-| thd_error_db (row model_thd, at most 3) | 0.55 | 0.25 | 0.43 | dB |
-| harmonics_error_db (row model_harmonics, at most 3) | 1.88 (H6) | 0.73 (H6) | 2.65 (H4) | dB |
+| model_f3db_mhz | 4.7407 | 3.8249 | 5.9624 | MHz |
+| transistor_f3db_mhz | 4.7411 | 3.8241 | 5.9643 | MHz |
+| f3db_error_pct (row model_f3db, at most 3) | 0.006 | 0.021 | 0.031 | % |
+| model_f3db_narrow_mhz | 2.4269 | 1.9473 | 3.0646 | MHz |
+| transistor_f3db_narrow_mhz | 2.4263 | 1.9473 | 3.0639 | MHz |
+| f3db_narrow_error_pct (row model_f3db_narrow, at most 3) | 0.023 | 0.002 | 0.025 | % |
+| stop_band_error_db, 10 to 50 MHz (row model_stop_band, at most 1.5) | 0.095 | 0.074 | 0.079 | dB |
+| stop_band_transistor_least_db | -34.20 at 42.2 MHz | -35.42 at 37.6 MHz | -30.95 at 42.2 MHz | dB |
+| stop_band_model_there_db | -34.18 | -35.47 | -30.94 | dB |
+| stop_band_narrow_error_db (printed) | 0.157 | 0.172 | 0.185 | dB |
+| model_thd_dbc, 1.7 V | -60.70 | -59.40 | -63.38 | dBc |
+| transistor_thd_dbc, 1.7 V | -60.16 | -59.17 | -62.92 | dBc |
+| thd_error_db (row model_thd, at most 3) | 0.54 | 0.24 | 0.46 | dB |
+| harmonics_error_db (row model_harmonics, at most 3) | 1.92 (H6) | 0.71 (H6) | 2.47 (H4) | dB |
 | sfdr_dbc, long record (stretch row model_sfdr) | 65.7 | 63.2 | 67.4 | dBc |
-| long_thd_dbc, long record | -60.68 | -59.37 | -63.42 | dBc |
-| overload_recovery_ns | 354 | 434 | 286 | ns |
-| rc_admittance_error_pct (row model_rc, at most 0.2) | 0.020 | 0.023 | 0.017 | % |
-| rc_narrow_admittance_error_pct (row model_rc_narrow, at most 0.2) | 0.019 | 0.021 | 0.018 | % |
+| long_thd_dbc, long record | -60.70 | -59.40 | -63.38 | dBc |
+| overload_recovery_ns | 355 | 435 | 287 | ns |
+| rc_admittance_error_pct (row model_rc, at most 0.2) | 0.051 | 0.056 | 0.045 | % |
+| rc_narrow_admittance_error_pct (row model_rc_narrow, at most 0.2) | 0.045 | 0.048 | 0.041 | % |
 
 Harmonics 2 to 9 of the 7 us records at 1.7 V, model against transistors, in dBc:
 
 | Harmonic | tt | slow | fast |
 |---|---|---|---|
-| 2 | -67.98 / -67.91 | -63.22 / -63.06 | -69.57 / -69.49 |
-| 3 | -73.06 / -73.32 | -73.12 / -73.56 | -77.67 / -78.32 |
-| 4 | -71.46 / -71.31 | -73.90 / -73.78 | -75.58 / -72.93 |
-| 5 | -65.70 / -64.92 | -72.47 / -72.86 | -67.41 / -67.21 |
-| 6 | -76.15 / -74.27 | -79.44 / -78.71 | -78.47 / -77.80 |
-| 7 | -66.47 / -65.74 | -66.26 / -65.77 | -78.15 / -79.40 |
-| 8 | -77.58 / -76.83 | -75.91 / -75.50 | -71.18 / -70.49 |
-| 9 | -75.05 / -74.97 | -66.27 / -65.87 | -85.14 / -85.01 |
+| 2 | -67.89 / -67.92 | -63.22 / -63.13 | -69.53 / -69.44 |
+| 3 | -73.67 / -73.81 | -74.02 / -74.39 | -77.45 / -77.96 |
+| 4 | -71.33 / -71.13 | -73.68 / -73.53 | -74.75 / -72.29 |
+| 5 | -65.69 / -64.90 | -72.43 / -72.78 | -67.39 / -67.17 |
+| 6 | -76.40 / -74.48 | -79.28 / -78.57 | -78.89 / -78.14 |
+| 7 | -66.53 / -65.79 | -66.27 / -65.78 | -78.04 / -79.36 |
+| 8 | -77.70 / -76.94 | -75.80 / -75.38 | -71.32 / -70.62 |
+| 9 | -75.08 / -75.00 | -66.30 / -65.89 | -85.56 / -85.41 |
 
 The transistor f3dB that model_check prints equals filter_ac's at the same corner, and its transistor THD equals filter_thd's (compare the results table above, from the same `signoff run`), because both come from the same decks. The long record is 65,536 samples of vout at 10 MS/s after 20 us, a tone of 6553 cycles (about 1.000 MHz, 1.2 Vpp at 0.85 V) with the 1.7 V set, rectangular window, and SFDR excludes DC.
 
@@ -174,7 +189,9 @@ The odd harmonics of the transistors come from the op-amp's input pairs. Block r
 
 ## Layout
 
-kowhai_core is drawn by layout/core.py, a klayout.db script run by $PYTHON_EXE (`make layout`, which writes build/layout/kowhai_core.gds). The GDS and the extraction are built from the script in every run and are never committed. layout/draw.py holds the drawing functions: a MOS row of fingers with its contacts, gate straps, dummies and body taps, a MIM, a res_high_po, and the metal 2 channel above each row. layout/core.py holds the device table of the three core blocks and the placement of this one cell.
+Every block is drawn by a klayout.db script of its own, run by $PYTHON_EXE: layout/core.py, layout/bias.py and layout/rc.py draw the leaves kowhai_core, kowhai_bias and kowhai_rc, and layout/channel.py places them as instances in kowhai_channel and draws the wires between them. `make layout` writes all four into build/layout. The GDS and the extractions are built from the scripts in every run and are never committed. layout/draw.py holds the drawing functions: a MOS row of fingers with its contacts, gate straps, dummies and body taps, a MIM with its top plate strapped over the whole plate or over a few via3 rows only, a res_high_po, the metal 2 channel above each row, and the placement of rows and their metal 3 trunks. Each script holds the device table and the placement of its own cell.
+
+### The core
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -212,6 +229,36 @@ signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors in 
 
 These figures come from `make budgets` in the same `make test`. Ten of the twelve nets are over their budget. Most of each excess is inside the wide devices, in the coupling of every source and drain strip to its own gate and to its neighbour: the 1000 um top sources put 92 fF between outn1 and vbq, and the 240 um bottom cascode puts 50 fF between gn and outp1. Each MIM adds about 5 % of its value between its plates (25 fF from out to outn1 and to outp1), and the ptail n-well holds 50 fF to the substrate. The rows carry this wiring with margin (phase margin 65.1 degrees at worst against 55, channel_ugf 56.3 MHz against 50), and the zener capacitor was cut to 18 fF because the zg wiring now carries most of that node. The dummy fingers add junction area that the schematic does not carry, 5.9 um2 on outn1 and outn2 and 21.7 um2 on outp1 and outp2.
 
+### The bias block
+
+kowhai_bias is 50.7 by 39.3 um (1,989 um2), in three rows: the 15 kohm strip of the vbnc line, the NMOS devices and the PMOS devices. The two mirrors, the seven devices on the ibias gate and the nine on vbp, have one finger a device, each on its own island with its source on the left, so that every finger of a mirror has one orientation. The master and the parallel copies of each line sit about the row's centre with a dummy island at each end, so that a gradient along the row moves every line alike. The vbpc cascode sits beside its triode device. Each finger keeps its schematic device's width, so that the extraction stays in the schematic's model bins, and only devices of 7 um or more are split. Its ports are on metal 3 and it has no metal 4, so the channel's wires run over it.
+
+signoff/bias.toml judges it alone: DRC, LVS and the row line_error on benches/bias_lines.spice, each of the six lines into a replica of the device that it feeds, at the line's density and with the drain at the level that the device sees in the op-amp at rest, worst deviation from 10 uA at most 20 %. The short tail devices' output conductance holds vbtp and vbtn 8 to 16 % low there by design, so the row catches a missing copy, a short device or a line on the wrong diode, but not every lost diode of a tail line (design review D3).
+
+### The network
+
+kowhai_rc is 156.6 by 201.6 um (31,566 um2). The six 8 pF MIM units form an array of two columns and three rows, C1 and C1n on the diagonals of the outer rows so that their centroids meet at the array's centre, and C2 and C2n side by side in the middle row. C2's lower plate is on vss and C1's on out. Each top plate is strapped on metal 4 only over a few via3 rows, joined outside the metal 3 plates, so that Magic's count of the strap over the lower plate stays at 0.08 to 0.56 % of each capacitor (design review N1). R1 and R2 are one strip each, 1.41 by 10.915 um, side by side in one direction between two dummy strips on vss. The switches, the inverters and the resistors sit in a column at the array's right edge, beside the banks, and inp runs on metal 4 in the gap between the array's lower and middle rows, so that it crosses no plate. `make budgets` prints the wiring that the drawing adds to inp, 24.7 fF against a budget of 30 fF.
+
+tests/test_mim_unit.py extracts one drawn unit with `signoff extract` and holds its capacitance, the card's value for its extracted size plus the wiring between its plates, within 1.5 % of the card's value for the drawn size: 8070.2 fF against 8026.4 fF (+0.55 %). Magic names the strips sky130_fd_pr__res_high_po_1p41, which the sign-off's models map to the generic card at w = 1.41 um, so the schematic and the extraction read the same resistance.
+
+signoff/rc.toml judges it alone: DRC, LVS and the rows rc_f3db and rc_f3db_narrow on benches/rc_cutoff.spice, the channel with the drawn network and the op-amp and its bias from their own schematics, against the locked windows of both modes.
+
+### The channel
+
+![Drawn channel](doc/plots/channel_layout.png)
+
+kowhai_channel is 287.6 by 270.3 um (0.0777 mm2). The network is on the left, the core to its right with the bottoms aligned, and the bias block above the core's input side. inp runs straight across on metal 4 from the network's right edge to the core's inp trunk, about 12 um. The network's out comes down the gap between the two to a metal 4 line under the bias lines' landings, which joins the core's inn and out trunks and carries the vout label. Each bias line leaves its pin on metal 4, crosses to its column on a metal 3 track between the core and the bias block, and comes down over the core to its landing, where a via3 meets the core's metal 3. The supplies join under the channel, vss on a metal 3 strap and vdd on a metal 4 strap, to the lower plate tabs of the core's xcnf (vss) and xcpf (vdd), and the bias block's supplies land on the core's trunks from above. vin and narrow come down to the channel's lower edge, ibias leaves at the top.
+
+| Port | Metal | Edge |
+|---|---|---|
+| vin, narrow | metal 4 | lower |
+| vdd | metal 4 | strap under the channel |
+| vss | metal 3 | strap under the channel |
+| vout | metal 4 | inside, on the line between the network and the core |
+| ibias | metal 4 | upper |
+
+signoff/channel.toml judges the whole channel, flattened: DRC, LVS and filter_ac on its own extraction in both modes (rows channel_f3db and channel_f3db_narrow), so the wiring between the leaves is in the figure.
+
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit under spice/, on nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L of 0.35 um or more), res_high_po and cap_mim_m3_1.
@@ -227,6 +274,8 @@ Every block is a hand-written SPICE subcircuit under spice/, on nfet_01v8, nfet_
 | kowhai_opamp | spice/opamp.spice | vdd vss ibias inp inn out |
 | kowhai_channel | spice/channel.spice | vdd vss ibias vin vout narrow |
 
+kowhai_core, kowhai_bias and kowhai_rc are drawn as leaves, and kowhai_channel is drawn from them (see Layout). kowhai_input, kowhai_summing, kowhai_output and kowhai_opamp are levels of the schematic only.
+
 The channel has no enable. narrow is a static CMOS input from vdd, low for the 5 MHz cutoff and high for 2.5 MHz, and is never left floating. The channel takes 10 uA into ibias and runs from 1.7 to 1.9 V and from 0 to 85 C.
 
 ## Testbenches
@@ -238,7 +287,7 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | filter_ac | channel .ac from 1 kHz to 100 MHz, in the mode of the deck parameter narrow; margin to both ends of the mode's window | f3db_mhz, f3db_low_margin_pct, f3db_high_margin_pct |
 | filter_thd | channel, 1 MHz 1.2 Vpp tone at vdd/2, harmonics 2 to 10 over four periods after 3 us | thd_dbc |
 | filter_thd_narrow | channel with narrow high, 0.5 MHz 1.2 Vpp tone at vdd/2, harmonics 2 to 10 over whole periods after settling | thd_dbc |
-| filter_noise | channel .noise from 10 kHz to 10 MHz in the mode of the deck parameter narrow, with the shares of the network, the source and the op-amp (which holds the narrow switches and inverters too) | noise_uvrms |
+| filter_noise | channel .noise from 10 kHz to 10 MHz in the mode of the deck parameter narrow, with the source's share split off (the extracted leaves are renumbered, so the network's and the op-amp's devices are read by name with `signoff sim --schematic`) | noise_uvrms |
 | opamp_loop | follower loop into 3 pF, opened by a series source at inn, Vcm from 0.35 V to vdd - 0.35 V in 50 mV steps; worst point | ugf_mhz, pm_deg |
 | channel_loop | the same loop inside the channel, with kowhai_rc in place in the mode of the deck parameter narrow and the input driven through Rs; worst point | ugf_mhz, pm_deg |
 | opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; Miller node excursions | settle_ns |
@@ -254,12 +303,14 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | powerup_slow_supply | supply, bias current and input level ramped together over 100 us; time from the supply reaching 90 % to vout within 10 mV of its input, 0 if it already follows | startup_us |
 | mode_change | channel at vdd/2 through Rs, narrow raised at 2 us and lowered at 6 us by 5 ns edges; time to vout within 1 mV of its final level, worse edge | mode_change_ns |
 | rc_switches | kowhai_rc alone at its port level: S1 over 0.25 to 1.45 V and S2 by a 1 uA probe in narrow mode, then the capacitance on inp (mid held) and on mid against level in the normal mode; the switch figures are withheld unless both idle banks sit at their nodes | s1_ohm, s2_ohm, inp_slope_ff_v |
+| bias_lines | kowhai_bias alone: each line into a replica of the device that it feeds, at the line's density and the drain level of the op-amp at rest, for signoff/bias.toml | vbp_ua, vbpc_ua, vbn_ua, vbnc_ua, vbtn_ua, vbtp_ua, vbpc_source_vsd_v, worst_error_pct |
+| rc_cutoff | the channel of filter_ac with the op-amp and its bias from their own files, so that only kowhai_rc is drawn, for signoff/rc.toml | f3db_mhz, f3db_low_margin_pct, f3db_high_margin_pct |
 | supply_off | vdd, ibias and narrow at 0 V, vin through Rs at 0.9 V and 1.8 V; the current into vin and where it flows (no row) | vin_ua_9, vin_ua_18 |
 | model_check | command bench: block runs give the model's parameters, the model runs in Verilator against the transistor channel (see Model) | f3db_error_pct, f3db_narrow_error_pct, thd_error_db, harmonics_error_db, stop_band_error_db, f3db_step_pct, rc_admittance_error_pct, rc_narrow_admittance_error_pct, sfdr_dbc |
 
 THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. scripts/model_tones.py takes the model's tone amplitudes, its f3dB by bisection, and the SFDR and THD of its long record by an FFT, and scripts/block_params.py reads the block runs of model_check. These scripts use the Python standard library only and are tested in tests/, the block runs on behavioural and ideal circuits of known answers.
 
-Every bench that holds kowhai_core simulates its extraction, in which Magic renumbers the devices, so a bench on the core probes nets only. Device figures of the core (the output stage's quiescent current and stack margins, the summing branch currents) come from opamp_bias, which stays on the schematic.
+Every bench simulates the extraction of each leaf that it holds, in which Magic renumbers the devices, so a bench probes nets only. Device figures of the core (the output stage's quiescent current and stack margins, the summing branch currents) come from opamp_bias, which holds the op-amp's blocks from their own files.
 
 input_gm and zener_loop hold the input stage alone, from its own file, because zd and zg are one net in the drawn core. They include benches/input_wiring.spice, the wiring capacitance of the input stage's nets in the extraction, written by scripts/input_wiring.py. A capacitor between two nets of the input stage stays between the bench's nodes of those nets, and one to any other net (supplies, bias lines, the rest of the core) goes to ground. The list is committed, so it must be made again with `make wiring` after a layout change. `make budgets` runs scripts/net_budget.py, which prints from the extraction the wiring capacitance of each net budgeted in kowhai-drive architecture (Layout of the core), beside its budget, and the junction area that the drawn fingers add to the schematic's. A net over budget is printed as over and does not fail the target. Both scripts use the standard library and are tested in tests/ on small netlists.
 
@@ -269,7 +320,7 @@ The project needs:
 
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at every corner and holds each figure to the specification. Only a run that ends SIGNOFF PASS is signed off.
 - ngspice 45 and the SKY130 PDK (sky130A under $PDK_ROOT).
-- KLayout's Python module under $PYTHON_EXE, which runs layout/core.py, and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
+- KLayout's Python module under $PYTHON_EXE, which runs the layout scripts, and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
 - Verilator 5 (`verilator --binary --timing`), which builds and runs the model, and a C++ compiler for it.
 - Python 3 with venv. `make test` installs pytest and matplotlib into build/venv from PyPI. The plotting script of the datasheet runs there.
 
@@ -277,16 +328,16 @@ The project needs:
 |---|---|
 | `make` | the channel benches (filter_ac, channel_tran, filter_thd, power) at tt through `signoff sim`, printing the figures; `make CORNER=slow` for another corner |
 | `make corners` | every bench at every corner, one at a time |
-| `make layout` | the drawn core, build/layout/kowhai_core.gds, from layout/core.py |
-| `make layout-plot` | doc/plots/core_layout.png from the built GDS |
-| `make crossings` | every bench once at each of the five crossings of sweeps/crossings.toml; fails at the end if a binding row was missed |
+| `make layout` | the drawn leaves and channel in build/layout, from layout/core.py, layout/bias.py, layout/rc.py and layout/channel.py |
+| `make layout-plot` | doc/plots/core_layout.png and doc/plots/channel_layout.png from the built GDS |
+| `make crossings` | every bench once at each of the five crossings of sweeps/crossings.toml; fails at the end if a binding row was missed; `make -j 5 crossings` runs the crossings side by side |
 | `make mismatch` | 30 mismatch samples at slow on the channel and op-amp benches, and the offset bench on 300 samples at each corner, by sweeps/mismatch.toml; fails at the end if a sample missed a row |
 | `make wiring` | extraction of the core, then the input stage's wiring list benches/input_wiring.spice |
-| `make budgets` | extraction of the core, then the capacitance budget table |
+| `make budgets` | extraction of the core and the network, then their capacitance budget tables |
 | `make model-test` | lint of the model and its benches, then the model's self-checking bench |
-| `make datasheet` | filter_ac (both modes), input_gm and model_check at every corner, opamp_step at tt and filter_thd at tt and 1.7 V through `signoff sim`, then the datasheet's curves in doc/plots from scripts/datasheet_plots.py and the picture of the drawn core |
+| `make datasheet` | filter_ac (both modes), input_gm and model_check at every corner, opamp_step at tt and filter_thd at tt and 1.7 V through `signoff sim`, then the datasheet's curves in doc/plots from scripts/datasheet_plots.py and the pictures of the drawn core and channel |
 | `make test` | the open items, the layout, a check that the input stage's wiring list is that of the current layout, the budget table, `signoff run` on every configuration in signoff/, the model bench and the unit tests |
 
 The test command of the project is `make test`, which .ci/run calls on a clean clone.
 
-Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted faults are under tests/faults/. One moves the Miller capacitors to the summing outputs gp and gn in the schematic and in the drawn core alike, so that LVS still matches, and `signoff run signoff/kowhai.toml` expects spec:phase_margin to fail with it (50.7 degrees at slow on the extraction). The other wires the last inp finger of the lower NMOS pair row to the other drain, and `signoff run signoff/core.toml` expects LVS to fail. The third, tests/faults/c1_to_vss.patch, returns C1 of the Sallen-Key to vss in spice/channel.spice, so the transistor channel becomes a buffered two-pole RC ladder while the model, whose parameters come from kowhai_rc and the op-amp alone, keeps its cutoff. `signoff run signoff/kowhai.toml` expects spec:model_f3db to fail with it, and its fault run reads 145.2 to 146.5 % over the three corners. The fourth, tests/faults/narrow_inverters_swapped.patch, exchanges the inverter outputs at S1's and T1's gates in spice/rc_network.spice, so that C1n is tied to out in the normal mode and shorted in narrow mode, and `signoff run signoff/kowhai.toml` expects spec:f3db_narrow to fail with it. Its fault run reads f3db_narrow from 1.781 to 2.805 MHz over the three corners, below the window at slow. While kowhai_rc runs as its schematic the patch changes only spice/rc_network.spice, which every bench reads.
+Design failures and their fixes are kept in doc/failures.md, and the review of the plan with the runs that cover it in doc/design_review.rst. The planted faults are under tests/faults/. One moves the Miller capacitors to the summing outputs gp and gn in the schematic and in the drawn core alike, so that LVS still matches, and `signoff run signoff/kowhai.toml` expects spec:phase_margin to fail with it (50.7 degrees at slow on the extraction, in this revision's run). The other wires the last inp finger of the lower NMOS pair row to the other drain, and `signoff run signoff/core.toml` expects LVS to fail. The third, tests/faults/c1_to_vss.patch, returns C1 of the Sallen-Key to vss in spice/channel.spice, so the transistor channel becomes a buffered two-pole RC ladder while the model, whose parameters come from kowhai_rc and the op-amp alone, keeps its cutoff. `signoff run signoff/kowhai.toml` expects spec:model_f3db to fail with it, and its fault run reads 145.7 to 147.0 % over the three corners. The fourth, tests/faults/narrow_inverters_swapped.patch, exchanges the inverter outputs at S1's and T1's gates in spice/rc_network.spice and in layout/rc.py alike, so that LVS still matches and C1n is tied to out in the normal mode and shorted in narrow mode, and `signoff run signoff/kowhai.toml` expects spec:f3db_narrow to fail with it. Its entry rebuilds the layout (build = "make layout"), so the benches read the extraction of the faulty drawing, and its fault run reads f3db_narrow from 1.785 to 2.811 MHz over the three corners, below the window at slow.
