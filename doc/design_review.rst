@@ -294,7 +294,7 @@ The bias block and the network were then drawn and the channel assembled from th
      - minor
      - R1 = R2 shortened from 10.97 to 10.915 um, which centres the two modes together on the extraction. The plan's 2 % is missed by 0.02 and 0.04 % and listed (cutoff_margin).
      - f3db and f3db_narrow at every corner, with their margins printed
-     - Least margins 1.98 % (normal, slow, to 3.75 MHz) and 1.96 % (narrow, fast, to 3.125 MHz). On the whole extracted channel (signoff/channel.toml) 3.824 MHz at slow and 3.064 MHz at fast.
+     - Least margins 1.98 % (normal, slow, to 3.75 MHz) and 1.96 % (narrow, fast, to 3.125 MHz). On the whole extracted channel (signoff/channel.toml) 3.824 MHz at slow and 3.064 MHz at fast. The idle banks' own shift of the normal mode, read on copies of filter_ac's run decks with every element on bank1 and bank2 taken out of the network's extraction, is -2.16, -1.97 and -2.35 % (tt, slow, fast) against the plan's 2 % (listed as idle_bank_shift).
    * - D5
      - filter_noise read the network's share of the noise by the schematic's device names, which an extracted leaf does not keep. ngspice then stopped on an invalid vector, and any ngspice error voids a run, so noise and noise_narrow read "not measured".
      - minor

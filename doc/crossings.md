@@ -2,7 +2,7 @@
 
 The locked corners pair slow transistors with cold and high passives, and fast transistors with hot and low passives. We also run every bench once at the crossings that the specification's ranges allow, and the channel and op-amp benches on mismatch samples. Neither run is part of CI, and both are recorded here with every miss.
 
-Every figure below is from the extracted core (kowhai_core simulated from its Magic extraction, the bias block and the network as schematics), except zener_pm, gm_flatness, the stack margins and the switch rows, whose benches hold the schematic blocks (input_gm and zener_loop with the input stage's extracted wiring, rc_switches with kowhai_rc alone). The crossings were run by `make crossings` on commit f31eeb0, with the narrow banks in the network. The mismatch runs were made by `make mismatch` on commit f253b37, and filter_thd was run again on its samples after each of the two later changes that moved it (commands below).
+Every crossing figure below is from the extracted leaves (kowhai_core, kowhai_bias and kowhai_rc each simulated from its Magic extraction), except zener_pm, gm_flatness and the stack margins, whose benches hold the input stage or the op-amp blocks from their own files beside the extracted bias block (input_gm and zener_loop with the input stage's extracted wiring). The crossings were run by `make -j 5 crossings` on the revision that drew the bias block and the network, with R1 = R2 at 10.915 um. The mismatch runs were made by `make mismatch` on commit f253b37, and filter_thd was run again on its samples after each of the two later changes that moved it (commands below).
 
 ## Configurations
 
@@ -19,7 +19,7 @@ sweeps/crossings.toml and sweeps/mismatch.toml each include signoff/kowhai.toml.
 | slow_rclow | ss | 1.7 V | 0 C | low |
 | fast_rchigh | ff | 1.9 V | 85 C | high |
 
-On the extracted core `make crossings` takes 37 minutes (the benches of BENCHES on one core each, one at a time, the offset bench on its 30 samples, four benches in both modes), and `make mismatch` about 35 minutes on two cores.
+`make crossings` runs the benches of BENCHES on one core each, the offset bench on its 30 samples and four benches in both modes. One crossing after another it took 37 minutes, and `make -j 5 crossings` takes about 14 minutes with the crossings side by side. `make mismatch` takes about 35 minutes on two cores.
 
 ## Crossings
 
@@ -27,45 +27,45 @@ Figures marked "missed" fail their row. Every other figure meets it. function_pa
 
 | Row | Limit | slow_hot | fast_cold | fast_low | slow_rclow | fast_rchigh | Unit |
 |---|---|---|---|---|---|---|---|
-| f3db | 3.75 to 6.25 | 3.668 missed | 6.251 missed | 5.971 | 6.340 missed | 3.611 missed | MHz |
-| f3db_narrow | 1.875 to 3.125 | 1.862 missed | 3.199 missed | 3.051 | 3.230 missed | 1.838 missed | MHz |
-| thd (1.7 V) | at most -55 | -56.6 | -62.2 | -63.0 | -60.5 | -60.2 | dBc |
-| thd_narrow (0.5 MHz, 1.7 V) | at most -55 | -62.9 | -68.8 | -69.6 | -66.9 | -63.8 | dBc |
-| ugf | at least 50 | 56.0 | 87.1 | 68.9 | 85.4 | 57.6 | MHz |
-| phase_margin | at least 55 | 67.3 | 64.2 | 64.0 | 60.3 | 68.2 | deg |
-| channel_ugf | at least 50 | 46.9 missed | 71.0 | 52.7 | 68.5 | 48.2 missed | MHz |
-| channel_pm | at least 55 | 70.3 | 68.3 | 68.6 | 65.8 | 71.3 | deg |
-| channel_ugf_narrow | at least 50 | 49.5 missed | 75.6 | 57.0 | 73.1 | 50.8 | MHz |
-| channel_pm_narrow | at least 55 | 68.2 | 65.7 | 66.6 | 62.8 | 69.3 | deg |
-| settling | at most 50 | 21.4 | 9.3 | 13.3 | 16.0 | 16.0 | ns |
+| f3db | 3.75 to 6.25 | 3.664 missed | 6.235 | 5.956 | 6.324 missed | 3.607 missed | MHz |
+| f3db_narrow | 1.875 to 3.125 | 1.866 missed | 3.205 missed | 3.056 | 3.234 missed | 1.842 missed | MHz |
+| thd (1.7 V) | at most -55 | -56.6 | -62.3 | -62.9 | -60.6 | -58.7 | dBc |
+| thd_narrow (0.5 MHz, 1.7 V) | at most -55 | -62.9 | -68.8 | -69.6 | -67.0 | -60.7 | dBc |
+| ugf | at least 50 | 55.9 | 87.1 | 68.8 | 85.4 | 57.2 | MHz |
+| phase_margin | at least 55 | 67.1 | 64.3 | 64.0 | 60.3 | 67.7 | deg |
+| channel_ugf | at least 50 | 46.7 missed | 71.1 | 52.6 | 68.5 | 47.7 missed | MHz |
+| channel_pm | at least 55 | 69.8 | 67.8 | 68.1 | 65.2 | 70.6 | deg |
+| channel_ugf_narrow | at least 50 | 49.3 missed | 75.6 | 56.8 | 73.0 | 50.3 | MHz |
+| channel_pm_narrow | at least 55 | 67.6 | 65.2 | 66.1 | 62.2 | 68.6 | deg |
+| settling | at most 50 | 21.2 | 9.3 | 13.2 | 15.9 | 15.3 | ns |
 | zener_pm | at least 45 | 89.5 | 90.2 | 90.2 | 89.4 | 90.2 | deg |
 | gm_flatness | at most 20 | 12.0 | 9.3 | 6.5 | 10.7 | 7.6 | % |
-| offset_low, sigma of 30 | at most 4 | 2.71 | 2.76 | 2.81 | 2.75 | 2.99 | mV |
-| offset_mid, sigma of 30 | at most 4 | 2.53 | 2.55 | 2.67 | 2.56 | 2.49 | mV |
-| offset_high, sigma of 30 | at most 4 | 2.61 | 2.61 | 2.77 | 2.57 | 2.55 | mV |
-| power (row at tt) | at most 3.6 | 2.77 | 3.44 | 3.07 | 2.55 | 3.69 missed | mW |
-| function_pass | -0.5 to 0.5 | 0.011 | 0.011 | 0.007 | 0.012 | 0.003 | dB |
-| function_reject | at least 15 | 30.0 | 21.0 | 22.1 | 20.7 | 30.4 | dB |
-| startup | at most 5 | 0.23 | 0.25 | 0.16 | 0.28 | 0.19 | us |
-| startup_narrow | at most 5 | 0.22 | 0.28 | 0.24 | 0.39 | 0.29 | us |
-| startup_late_bias | at most 5 | 0.41 | 0.39 | 0.39 | 0.55 | 0.33 | us |
+| offset_low, sigma of 30 | at most 4 | 2.89 | 2.80 | 3.07 | 2.85 | 3.28 | mV |
+| offset_mid, sigma of 30 | at most 4 | 2.57 | 2.52 | 2.78 | 2.54 | 2.66 | mV |
+| offset_high, sigma of 30 | at most 4 | 3.08 | 3.04 | 3.13 | 3.03 | 2.99 | mV |
+| power (row at tt) | at most 3.6 | 2.77 | 3.44 | 3.07 | 2.56 | 3.69 missed | mW |
+| function_pass | -0.5 to 0.5 | 0.011 | 0.011 | 0.007 | 0.012 | 0.004 | dB |
+| function_reject | at least 15 | 30.1 | 21.0 | 22.2 | 20.8 | 30.4 | dB |
+| startup | at most 5 | 0.23 | 0.23 | 0.16 | 0.28 | 0.19 | us |
+| startup_narrow | at most 5 | 0.23 | 0.26 | 0.24 | 0.38 | 0.29 | us |
+| startup_late_bias | at most 5 | 0.35 | 0.39 | 0.38 | 0.55 | 0.33 | us |
 | startup_slow_supply | at most 5 | 0 | 0 | 0 | 0 | 0 | us |
-| mode_change | at most 2000 | 638 | 467 | 392 | 370 | 798 | ns |
-| sar_kick | at most 50 | 13.5 | 9.2 | 23.3 | 10.1 | 12.9 | ns |
+| mode_change | at most 2000 | 637 | 470 | 391 | 370 | 803 | ns |
+| sar_kick | at most 50 | 13.5 | 9.0 | 23.5 | 10.1 | 12.9 | ns |
 | stack_source_margin | at least 0 | 0.151 | 0.429 | 0.270 | 0.118 | 0.464 | V |
 | stack_sink_margin | at least 0 | 0.464 | 0.804 | 0.792 | 0.285 | 0.974 | V |
-| switch_s1 | at most 100 | 75.8 | 37.9 | 52.2 | 87.4 | 41.2 | ohm |
-| switch_s2 | at most 120 | 133.3 missed | 79.7 | 121.2 missed | 96.4 | 109.7 | ohm |
+| switch_s1 | at most 100 | 76.2 | 37.8 | 52.1 | 88.0 | 41.2 | ohm |
+| switch_s2 | at most 120 | 134.3 missed | 79.8 | 121.3 missed | 97.1 | 109.8 | ohm |
 | inp_junction_slope | at most 5 | 3.85 | 2.91 | 2.50 | 3.76 | 2.37 | fF/V |
-| noise (stretch) | at most 120 | 178.2 missed | 156.0 missed | 194.2 missed | 158.0 missed | 174.5 missed | uVrms |
-| noise_narrow (stretch) | at most 120 | 160.3 missed | 148.5 missed | 182.7 missed | 150.1 missed | 157.5 missed | uVrms |
+| noise (stretch) | at most 120 | 178.6 missed | 157.0 missed | 195.3 missed | 158.8 missed | 174.9 missed | uVrms |
+| noise_narrow (stretch) | at most 120 | 160.8 missed | 149.5 missed | 183.8 missed | 151.0 missed | 158.0 missed | uVrms |
 | gm_flatness_stretch (stretch) | at most 10 | 12.0 missed | 9.3 | 6.5 | 10.7 missed | 7.6 | % |
 
 The misses:
 
-- f3db and f3db_narrow miss at the four crossings that pair a passive corner with the other end of the temperature range. With passives high at 85 C the normal mode reads 3.67 and 3.61 MHz and the narrow mode 1.86 and 1.84 MHz. With passives low at 0 C the normal mode reads 6.25 and 6.34 MHz and the narrow mode 3.20 and 3.23 MHz. The normal mode spans a ratio of 1.76 over those four points and the narrow mode 1.76 as well, against the windows' 1.67. Most of it is the R C of the untrimmed res_high_po and cap_mim_m3_1 over temperature, so no centring fits them all. Both modes share R1 and R2 and are centred together, 2.1 % inside their windows at the locked corners that bind them (the normal mode at slow, the narrow mode at fast), and at these crossings the narrow mode misses by 0.7 to 3.3 % and the normal mode by 0.02 to 3.7 %.
-- channel_ugf reads 46.9 MHz at slow_hot and 48.2 MHz at fast_rchigh, and channel_ugf_narrow 49.5 MHz at slow_hot. All three are hot with high passives. The input gm falls by about a quarter from 0 to 85 C on the fixed 10 uA bias current, and the larger C1 loads the output. The narrow mode reads 2.6 MHz more than the normal mode at slow_hot. Cutting the Miller capacitors from 0.5 to 0.41 pF, tried on a copy of an earlier revision (xcc1 and xcc2 at 14.4 um), gave 55.5 and 56.9 MHz in the normal mode, but the op-amp's phase margin then fell to 52.6 degrees at slow_rclow, so that change was not made.
-- switch_s2 reads 133.3 ohm at slow_hot and 121.2 ohm at fast_low, against 120 ohm. Both are hot at 1.7 V, where the nfet_01v8's mobility falls and its gate drive is least. S2 is 15 um wide so that its drain junction on inp stays small in the normal mode. At 18 um, run on the same revision (`signoff sim` of rc_switches at the two crossings and at the locked corners, filter_ac at the locked corners), S2 reads 111.0 ohm at slow_hot and 101.0 ohm at fast_low, but inp_junction_slope rises to 4.45 fF/V at slow and 4.59 fF/V at slow_hot against 5, and the narrow mode's margin at fast falls from 2.12 to 2.05 %. The 15 um device was kept for the slope's margin.
+- f3db and f3db_narrow miss at the four crossings that pair a passive corner with the other end of the temperature range. With passives high at 85 C the normal mode reads 3.66 and 3.61 MHz and the narrow mode 1.87 and 1.84 MHz. With passives low at 0 C the normal mode reads 6.24 (met) and 6.32 MHz and the narrow mode 3.20 and 3.23 MHz. The normal mode spans a ratio of 1.75 over those four points and the narrow mode 1.76, against the windows' 1.67. Most of it is the R C of the untrimmed res_high_po and cap_mim_m3_1 over temperature, so no centring fits them all. Both modes share R1 and R2 and are centred together, 1.98 and 1.96 % inside their windows at the locked corners that bind them (the normal mode at slow, the narrow mode at fast), and at these crossings the narrow mode misses by 0.5 to 3.5 % and the normal mode by 1.2 to 3.8 %.
+- channel_ugf reads 46.7 MHz at slow_hot and 47.7 MHz at fast_rchigh, and channel_ugf_narrow 49.3 MHz at slow_hot. All three are hot with high passives. The input gm falls by about a quarter from 0 to 85 C on the fixed 10 uA bias current, and the larger C1 loads the output. The narrow mode reads 2.6 MHz more than the normal mode at slow_hot. Cutting the Miller capacitors from 0.5 to 0.41 pF, tried on a copy of an earlier revision (xcc1 and xcc2 at 14.4 um), gave 55.5 and 56.9 MHz in the normal mode, but the op-amp's phase margin then fell to 52.6 degrees at slow_rclow, so that change was not made.
+- switch_s2 reads 134.3 ohm at slow_hot and 121.3 ohm at fast_low on the extracted network, against 120 ohm. Both are hot at 1.7 V, where the nfet_01v8's mobility falls and its gate drive is least. S2 is 15 um wide so that its drain junction on inp stays small in the normal mode. At 18 um, run on the schematic network of an earlier revision (`signoff sim` of rc_switches at the two crossings and at the locked corners, filter_ac at the locked corners), S2 reads 111.0 ohm at slow_hot and 101.0 ohm at fast_low, but inp_junction_slope rises to 4.45 fF/V at slow and 4.59 fF/V at slow_hot against 5, and the narrow mode's margin at fast falls from 2.12 to 2.05 %. The 15 um device was kept for the slope's margin.
 - power is held at tt only, and reads 3.69 mW at fast_rchigh because `--corner` applies it there (3.69 mW at the locked fast corner too).
 - noise, noise_narrow and gm_flatness_stretch are stretch rows, already missed at the locked corners. The narrow mode reads 5 to 10 % less than the normal mode.
 
