@@ -239,8 +239,8 @@ The landed model and the plan beyond the specification (the narrow cutoff, the m
      - With the supply off, a signal on vin forward-biases the network's PMOS diffusions on inp, mid and out into their wells.
      - minor
      - Stated in the datasheet's absolute ratings, with the current that the supply_off bench reads.
-     - ``signoff sim signoff/kowhai.toml supply_off --corner C`` at tt, slow and fast (no row)
-     - Through 100 ohm, vin draws 14.5, 8.3 and 30.5 uA at 0.9 V and 229, 202 and 272 uA at 1.8 V, all of it out of the vdd pin. At 1.8 V and tt, 165.5 uA flows through T1's PMOS junctions on mid and 51.8 uA through T2's on inp into their n-wells, and 11.6 uA through S1 and T1 into the op-amp's output.
+     - ``signoff sim --schematic signoff/kowhai.toml supply_off --corner C`` at tt, slow and fast (no row; the bench reads the network's devices by name)
+     - Through 100 ohm, vin draws 14.5, 8.3 and 30.6 uA at 0.9 V and 230, 203 and 273 uA at 1.8 V, all of it out of the vdd pin. At 1.8 V and tt, 166.1 uA flows through T1's PMOS junctions on mid and 52.0 uA through T2's on inp into their n-wells, and 11.6 uA through S1 and T1 into the op-amp's output.
 
 Three figures of the plan differ from the circuit. S1 is 60 and 150 um, not about 100 and 250 um, because its junctions on mid cost the normal mode's margin and 87 ohm at slow is inside the budget. The normal-to-narrow edge recovers in 493 and 611 ns at tt and slow, not about 0.6 and 0.8 us, and the return edge in 117 to 172 ns. The current with the supply off is 8 to 31 uA at 0.9 V on vin, not about 0.1 mA, because the path runs through the T1 and T2 junctions and R1 in series, and reaches 0.2 to 0.27 mA only at 1.8 V.
 

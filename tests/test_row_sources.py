@@ -7,7 +7,10 @@ CONFIG = ROOT / "signoff" / "kowhai.toml"
 
 # Files whose inclusion puts kowhai_core, and so its extraction, into a deck
 HOLDS_CORE = {"spice/channel.spice", "spice/opamp.spice"}
-COMMAND_SOURCES = {"model", "model against extracted core", "schematic"}
+# The op-amp's blocks from their own files, beside the extracted bias block
+OPAMP_BLOCKS = {"spice/input_stage.spice", "spice/summing.spice", "spice/output_stage.spice"}
+NETWORK = {"spice/rc_network.spice"}
+COMMAND_SOURCES = {"model", "model against extracted core", "extracted network"}
 
 
 def deck_includes(deck):
@@ -33,6 +36,10 @@ def row_problems(path):
             expected = COMMAND_SOURCES
         elif deck_includes(bench["deck"]) & HOLDS_CORE:
             expected = {"extracted core"}
+        elif deck_includes(bench["deck"]) == OPAMP_BLOCKS:
+            expected = {"schematic op-amp blocks, extracted bias"}
+        elif deck_includes(bench["deck"]) == NETWORK:
+            expected = {"extracted network"}
         else:
             expected = {"schematic"}
         if source not in expected:
@@ -49,7 +56,7 @@ def test_wrong_source_is_seen(tmp_path):
     text = CONFIG.read_text()
     text = text.replace("worst over the input common mode (extracted core)",
                         "worst over the input common mode (schematic)", 1)
-    text = text.replace("op-amp follower at rest at vdd/2 (schematic)",
+    text = text.replace("op-amp follower at rest at vdd/2 (schematic op-amp blocks, extracted bias)",
                         "op-amp follower at rest at vdd/2 (extracted core)", 1)
     config.write_text(text)
     assert row_problems(config) == [("channel_ugf", "schematic"), ("stack_source_margin", "extracted core")]

@@ -305,7 +305,7 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | rc_switches | kowhai_rc alone at its port level: S1 over 0.25 to 1.45 V and S2 by a 1 uA probe in narrow mode, then the capacitance on inp (mid held) and on mid against level in the normal mode; the switch figures are withheld unless both idle banks sit at their nodes | s1_ohm, s2_ohm, inp_slope_ff_v |
 | bias_lines | kowhai_bias alone: each line into a replica of the device that it feeds, at the line's density and the drain level of the op-amp at rest, for signoff/bias.toml | vbp_ua, vbpc_ua, vbn_ua, vbnc_ua, vbtn_ua, vbtp_ua, vbpc_source_vsd_v, worst_error_pct |
 | rc_cutoff | the channel of filter_ac with the op-amp and its bias from their own files, so that only kowhai_rc is drawn, for signoff/rc.toml | f3db_mhz, f3db_low_margin_pct, f3db_high_margin_pct |
-| supply_off | vdd, ibias and narrow at 0 V, vin through Rs at 0.9 V and 1.8 V; the current into vin and where it flows (no row) | vin_ua_9, vin_ua_18 |
+| supply_off | vdd, ibias and narrow at 0 V, vin through Rs at 0.9 V and 1.8 V; the current into vin and where it flows (no row; run with `signoff sim --schematic`, because it reads the network's junction currents by device name) | vin_ua_9, vin_ua_18 |
 | model_check | command bench: block runs give the model's parameters, the model runs in Verilator against the transistor channel (see Model) | f3db_error_pct, f3db_narrow_error_pct, thd_error_db, harmonics_error_db, stop_band_error_db, f3db_step_pct, rc_admittance_error_pct, rc_narrow_admittance_error_pct, sfdr_dbc |
 
 THD and tone gains, settling times, the gm deviation and the loop crossings are taken by scripts/chan_tones.py, scripts/settle.py, scripts/gm_profile.py and scripts/loop_margin.py from records that the decks write. scripts/model_tones.py takes the model's tone amplitudes, its f3dB by bisection, and the SFDR and THD of its long record by an FFT, and scripts/block_params.py reads the block runs of model_check. These scripts use the Python standard library only and are tested in tests/, the block runs on behavioural and ideal circuits of known answers.
