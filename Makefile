@@ -163,7 +163,9 @@ $(VENV)/ok:
 	$(VENV)/bin/pip install --quiet --no-cache-dir pytest matplotlib
 	touch $@
 
+# The drawn MIM unit's figures are printed first; the whole suite runs last for its summary line.
 unit: model-test $(VENV)/ok
+	$(VENV)/bin/python -m pytest -q -s tests/test_mim_unit.py -k drawn_unit
 	$(VENV)/bin/python -m pytest -q tests
 
 pending:

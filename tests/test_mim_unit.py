@@ -104,8 +104,8 @@ def test_card_without_its_figures_fails(tmp_path):
 
 # DRAWN UNIT
 def test_drawn_unit_extracts_within_its_card():
-    python = os.environ.get("PYTHON_EXE")
-    assert python and shutil.which(python), "PYTHON_EXE with klayout is needed"
+    python = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"  # as the Makefile
+    assert shutil.which(python), f"{python} with klayout is needed"
     assert shutil.which("signoff"), "signoff is needed"
     parameters, models = kit_files()
     figures = card_figures(parameters, models)
