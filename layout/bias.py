@@ -3,8 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import (Canvas, Mos, Resistor, draw_trunks, gate_widths, junctions, label_ports,
-                  plan_trunks, stack_rows)
+import draw  # noqa: E402
+from draw import Canvas, Mos, Resistor, draw_trunks, label_ports, plan_trunks, stack_rows  # noqa: E402
 
 CELL = "kowhai_bias"
 PORTS = ["vdd", "vss", "ibias", "vbp", "vbpc", "vbn", "vbnc", "vbtp", "vbtn"]
@@ -81,26 +81,11 @@ def drawn_rows():
 
 
 def junction_table():
-    """Drain and source junctions of every drawn instance."""
-    total = {}
-    for unit in drawn_rows():
-        for instance, terminals in junctions(unit).items():
-            entry = total.setdefault(instance, {})
-            for net, (area, perimeter) in terminals.items():
-                value = entry.setdefault(net, [0.0, 0.0])
-                value[0] += area
-                value[1] += perimeter
-    return total
+    return draw.junction_table(drawn_rows())
 
 
 def gate_table():
-    """Total drawn gate width and the length of every instance."""
-    total = {}
-    for unit in drawn_rows():
-        for instance, (width, length) in gate_widths(unit).items():
-            drawn, _ = total.get(instance, (0.0, length))
-            total[instance] = (drawn + width, length)
-    return total
+    return draw.gate_table(drawn_rows())
 
 
 if __name__ == "__main__":

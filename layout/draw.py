@@ -435,6 +435,29 @@ def gate_widths(mos):
     return result
 
 
+def junction_table(units):
+    """Drain and source junctions of every drawn instance, summed over the rows given."""
+    total = {}
+    for unit in units:
+        for instance, terminals in junctions(unit).items():
+            entry = total.setdefault(instance, {})
+            for net, (area, perimeter) in terminals.items():
+                value = entry.setdefault(net, [0.0, 0.0])
+                value[0] += area
+                value[1] += perimeter
+    return total
+
+
+def gate_table(units):
+    """Total drawn gate width and the length of every instance, summed over the rows given."""
+    total = {}
+    for unit in units:
+        for instance, (width, length) in gate_widths(unit).items():
+            drawn, _ = total.get(instance, (0.0, length))
+            total[instance] = (drawn + width, length)
+    return total
+
+
 # ROWS
 ROW_GAP = 1200
 WELL_GAP = 1400

@@ -3,8 +3,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import (ROW_GAP, Canvas, Mos, Resistor, StrappedMim, draw_trunks, gate_widths, junctions,
-                  stack_rows, via1, via2, via3)
+import draw  # noqa: E402
+from draw import (ROW_GAP, Canvas, Mos, Resistor, StrappedMim, draw_trunks, stack_rows, via1,  # noqa: E402
+                  via2, via3)
 
 CELL = "kowhai_rc"
 UNIT_CELL = "kowhai_mim_unit"
@@ -241,17 +242,11 @@ def drawn_rows():
 
 
 def junction_table():
-    total = {}
-    for unit in drawn_rows():
-        total.update(junctions(unit))
-    return total
+    return draw.junction_table(drawn_rows())
 
 
 def gate_table():
-    total = {}
-    for unit in drawn_rows():
-        total.update(gate_widths(unit))
-    return total
+    return draw.gate_table(drawn_rows())
 
 
 def mim_table():

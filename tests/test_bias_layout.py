@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import bias  # noqa: E402
-from draw import Mos  # noqa: E402
+from draw import Mos, gate_widths  # noqa: E402
 
 MOS = re.compile(r"^(x\w+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8\S*) (.*)$")
 
@@ -33,7 +33,7 @@ GATES = bias.gate_table()
 
 def drawn_model(instance):
     for unit in bias.drawn_rows():
-        if instance in bias.gate_widths(unit):
+        if instance in gate_widths(unit):
             kind = "nfet" if unit.kind == "n" else "pfet"
             return f"sky130_fd_pr__{kind}_01v8" + ("_lvt" if unit.lvt else "")
     raise KeyError(instance)
@@ -89,7 +89,7 @@ def test_fingers_keep_the_schematic_width_bin(instance):
     # The kit's widest bin starts at 7 um, so only devices at least that wide may be split.
     width = SCHEMATIC[instance]["w"]
     for unit in bias.drawn_rows():
-        if instance in bias.gate_widths(unit):
+        if instance in gate_widths(unit):
             finger = unit.width / 1000
             assert finger == pytest.approx(width) or (finger >= 7 and width >= 7)
 
