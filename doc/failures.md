@@ -214,3 +214,7 @@ The first row of signoff/rc.toml took the natural frequency of kowhai_rc alone, 
 ## Bias tracks crossing in the assembled channel
 
 The first channel script found no order of the metal 3 tracks between the core and the bias block, because vbpc's way down on metal 4 passed over the vss pin that lies under it in the bias block. vbpc now steps 1 um to the left before it goes down. A second try left vbtn's column 30 nm from its pin, so two via3 squares merged into one too long for via3.1 and the track between them was under met3's least area. A pin that lies within a pitch of its column now goes straight down to it on metal 4.
+
+## Device names lost with the drawn network
+
+With kowhai_rc simulated from its extraction, filter_noise stopped on an invalid vector, because it summed the network's noise from onoise_total_r.xch.xrc.xr1.rbody and its neighbours, names that an extracted leaf does not keep (Magic renumbers the devices). Any ngspice error voids a run, so noise and noise_narrow read "not measured" in the first whole run. filter_noise now splits off only the source's share, and the network's and the op-amp's devices are read by name with `signoff sim --schematic`. supply_off, which has no row, reads the network's junction currents by device name in the same way, so it is run with `--schematic`. At DC the capacitance-only extraction differs from the schematic in nothing.
