@@ -2,8 +2,8 @@
 .subckt kowhai_rc in inp out vdd vss narrow
 
 * RESISTORS
-* Length centres both cutoffs together on the extracted channel with the 100 ohm source: 2.1 %
-* above 3.75 MHz normal at slow and 2.1 % below 3.125 MHz narrow at fast. RC moves by 1.257x
+* Length centres both cutoffs together on the extracted leaves with the 100 ohm source: 1.98 %
+* above 3.75 MHz normal at slow and 1.96 % below 3.125 MHz narrow at fast. RC moves by 1.257x
 * slow and 0.782x fast. Each is one strip, which Magic extracts as res_high_po_1p41; the
 * sign-off's models make that card the generic one at w = 1.41, so both read the same.
 xr1 in mid vss sky130_fd_pr__res_high_po w=1.41 l=10.915

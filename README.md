@@ -90,7 +90,7 @@ Each f3dB row's bench prints its margin to both ends of its window. The least ar
 
 input_gm reads the input capacitance with kowhai_rc attached in the normal mode, 73.6, 69.8 and 83.4 fF peak to peak over its sweep at tt, slow and fast. The op-amp's own switched step is budgeted at 80 fF and read 70.5, 62.8 and 76.8 fF with the input stage alone before the network was attached (the input stage has not changed since). The network's junctions add a smooth slope, budgeted by the project row inp_junction_slope, and take the sum over 80 fF at fast.
 
-The netlist column of values.csv reads "configured" for every row of signoff/kowhai.toml, a configuration of kind models. Each run's cells.spice names what was simulated (build/signoff/kowhai/spec/BENCH/CORNER/cells.spice begins with "kowhai_rc, extracted by Magic", then the bias block and the core), so the Source column above is the one to read. Benches that include a block's own file (input_gm, zener_loop and opamp_bias the input stage or the op-amp blocks) run that block as its schematic beside the extracted leaves.
+The netlist column of values.csv reads "configured" for every row of signoff/kowhai.toml, a configuration of kind models. Each run's cells.spice names what was simulated (build/signoff/kowhai/spec/BENCH/CORNER/cells.spice begins with "kowhai_rc, extracted by Magic", then the bias block and the core), so the Source column above is the one to read. The rows' about texts name the extracted core, as the locked rows do, and the Source column names every extracted leaf. Benches that include a block's own file (input_gm, zener_loop and opamp_bias the input stage or the op-amp blocks) run that block as its schematic beside the extracted leaves.
 
 The stretch rows noise, noise_narrow and gm_flatness_stretch are missed (gm_flatness_stretch at slow only). signoff/pending lists every open item with its reason.
 
