@@ -247,7 +247,7 @@ Three figures of the plan differ from the circuit. S1 is 60 and 150 um, not abou
 Review of the drawn bias block, network and channel
 ----------------------------------------------------
 
-The bias block and the network were then drawn and the channel assembled from the three drawn leaves. Cases N1 and N5 of the review above are repaired here, and the drawing brought up the cases D1 to D5, where the plan was wrong or silent. Figures come from ``signoff run`` on signoff/kowhai.toml (every bench with kowhai_core, kowhai_bias and kowhai_rc each simulated from its Magic extraction), signoff/bias.toml, signoff/rc.toml and signoff/channel.toml (the whole channel flattened and extracted), unless another command is named.
+The bias block and the network were then drawn and the channel assembled from the three drawn leaves. Cases N1 and N5 of the review above are repaired here, R12 is run, and the drawing brought up the cases D1 to D5, where the plan was wrong or silent. Cases Q1 and Q4, which D1 cites, are those of the review of the Q channel plan (the design review of the architecture, section "Review of the narrow mode and of the Q channel plan"). Figures come from ``signoff run`` on signoff/kowhai.toml (every bench with kowhai_core, kowhai_bias and kowhai_rc each simulated from its Magic extraction), signoff/bias.toml, signoff/rc.toml and signoff/channel.toml (the whole channel flattened and extracted), unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +271,12 @@ The bias block and the network were then drawn and the channel assembled from th
      - tests/faults/narrow_inverters_swapped.patch exchanges the gates of S1 and T1 in spice/rc_network.spice and in layout/rc.py alike, and its entry in signoff/kowhai.toml rebuilds the layout (build = "make layout"), so LVS still matches and the extraction carries the slip.
      - The fault run of ``signoff run signoff/kowhai.toml``
      - Caught by spec:f3db_narrow at 1.785 MHz at slow (1.785 to 2.811 MHz over tt, slow and fast) on the extracted network.
+   * - R12
+     - ``make mismatch`` last ran before the narrow banks were added, so the listed THD under mismatch described a network that no longer exists.
+     - minor
+     - Run again on this revision, with every leaf extracted, and the open item and the datasheet brought up to date.
+     - ``make mismatch`` (doc/crossings.md)
+     - THD misses -55 dBc on 7 of 30 samples at slow, worst -53.1 dBc (4 of 30 and -51.3 dBc before the banks). Every other sample row holds. The offset sigma on 300 samples is at most 3.11 mV at any corner.
    * - D1
      - The plan asks for R1 and R2 as interdigitated segments. Each segment brings back a head of about 221 ohm at 1.41 um, whose drift over temperature runs against the body's (case Q1), and the binding margins of the two modes sit at slow (cold) and fast (hot), so every head moves them apart.
      - serious

@@ -75,32 +75,32 @@ Thirty fixed-seed samples at the slow corner (ss, 1.7 V, 0 C, passives high).
 
 | Row | Limit | Nominal | Worst sample | Range of the samples | Status | Unit |
 |---|---|---|---|---|---|---|
-| thd_samples (1.7 V) | at most -55 | -59.2 | -51.3 (sample 28) | -60.4 to -51.3, 4 outside | missed | dBc |
-| ugf_samples | at least 50 | 67.7 | 59.9 | 59.9 to 71.3 | met | MHz |
-| phase_margin_samples | at least 55 | 65.2 | 63.4 | 63.4 to 67.4 | met | deg |
-| channel_ugf_samples | at least 50 | 57.9 | 50.6 | 50.6 to 61.5 | met | MHz |
-| channel_pm_samples | at least 55 | 69.1 | 67.6 | 67.6 to 70.9 | met | deg |
-| settling_samples | at most 50 | 20.3 | 22.5 | 19.0 to 22.5 | met | ns |
-| power_samples | at most 3.6 | 2.45 | 2.67 | 2.23 to 2.67 | met | mW |
+| thd_samples (1.7 V) | at most -55 | -59.2 | -53.1 (sample 26) | -60.9 to -53.1, 7 outside | missed | dBc |
+| ugf_samples | at least 50 | 67.5 | 62.3 | 62.3 to 70.3 | met | MHz |
+| phase_margin_samples | at least 55 | 65.2 | 63.8 | 63.8 to 66.6 | met | deg |
+| channel_ugf_samples | at least 50 | 57.7 | 52.8 | 52.8 to 60.6 | met | MHz |
+| channel_pm_samples | at least 55 | 68.1 | 67.0 | 67.0 to 69.3 | met | deg |
+| settling_samples | at most 50 | 19.9 | 21.3 | 19.4 to 21.3 | met | ns |
+| power_samples | at most 3.6 | 2.55 | 2.76 | 2.31 to 2.76 | met | mW |
 
-The THD row is from `signoff sim -j 3 --corner slow sweeps/mismatch.toml filter_thd` on commit 6ff0d91. On f253b37, with the first 0.13 pF zener capacitor, 19 of the 30 samples missed (worst -49.6 dBc); with the 18 fF capacitor of 169886c, 8 missed (worst -49.8 dBc); with the tail lines of 6ff0d91 built from four parallel copies, 4 miss. The other rows are from `make mismatch` on f253b37.
+Every row is from `make mismatch` on the revision that drew the bias block and the network, with every leaf extracted and the narrow banks idle in the network. THD misses -55 dBc on 7 of the 30 samples (worst -53.1 dBc), against 4 (worst -51.3 dBc) on commit 6ff0d91, before the banks were added, from `signoff sim -j 3 --corner slow sweeps/mismatch.toml filter_thd`. On f253b37, with the first 0.13 pF zener capacitor, 19 of the 30 samples missed (worst -49.6 dBc); with the 18 fF capacitor of 169886c, 8 missed (worst -49.8 dBc); with the tail lines of 6ff0d91 built from four parallel copies, 4 missed. The sample that misses most has changed (28 then, 26 now), and the banks' idle junctions on mid and inp have not been separated from the drawn wiring as a cause of the three more misses.
 
 The remaining spread comes from the input offset changing with the common mode. On copies of the sample decks of f253b37 whose transient was replaced by a DC sweep of the input from 0.25 to 1.45 V (vout less vin), the channel gives for sample 8 an error of -3.8 mV at 0.25 V, -1.4 mV at mid-supply and +2.8 mV at 1.45 V, so 6.6 mV over the tone's swing, and that sample read -49.6 dBc. Sample 1, whose error stays within 0.3 mV over the swing, read -55.5 dBc against -56.4 nominal on that revision. The NMOS and PMOS pairs carry offsets of their own (about 2.0 and 2.6 mV sigma), and the offset of the stage moves from one to the other through the zener's edges, which the 1.2 Vpp tone crosses at 1.7 V. The loop gain does not reduce an input offset, and the offset is untrimmed, so only larger pairs would cut it, at the cost of the switched input capacitance that finding 1 of the design review limits to 80 fF. input_gm reads it with the network attached in its normal mode: 73.6, 69.7 and 83.5 fF peak to peak at tt, slow and fast on commit 47d6e7f, against 70.5, 62.8 and 76.8 fF for the input stage alone on earlier revisions. The network's own junctions on inp and mid add their smooth slopes to the pairs' step.
 
 ## Offset on 300 samples
 
-The locked offset rows judge the sigma. The least and greatest samples are given for reference (extracted core, `make mismatch` on f253b37).
+The locked offset rows judge the sigma. The least and greatest samples are given for reference (extracted leaves, `make mismatch` on the revision that drew the bias block and the network).
 
 | Corner | Figure | Sigma (at most 4) | Least sample | Greatest sample |
 |---|---|---|---|---|
-| tt | vos_low_mv | 2.97 | -10.04 | 7.40 |
-| tt | vos_mid_mv | 2.68 | -10.89 | 6.99 |
-| tt | vos_high_mv | 2.82 | -11.03 | 6.81 |
-| slow | vos_low_mv | 2.92 | -10.11 | 7.39 |
-| slow | vos_mid_mv | 2.56 | -10.56 | 6.67 |
-| slow | vos_high_mv | 2.66 | -10.27 | 6.39 |
-| fast | vos_low_mv | 3.18 | -11.49 | 8.34 |
-| fast | vos_mid_mv | 2.91 | -12.67 | 7.05 |
-| fast | vos_high_mv | 2.98 | -13.20 | 6.52 |
+| tt | vos_low_mv | 2.90 | -8.80 | 7.53 |
+| tt | vos_mid_mv | 2.74 | -10.30 | 8.87 |
+| tt | vos_high_mv | 2.93 | -10.79 | 9.27 |
+| slow | vos_low_mv | 2.83 | -8.26 | 6.84 |
+| slow | vos_mid_mv | 2.61 | -9.86 | 8.46 |
+| slow | vos_high_mv | 2.76 | -9.96 | 8.67 |
+| fast | vos_low_mv | 3.10 | -9.93 | 8.88 |
+| fast | vos_mid_mv | 2.96 | -11.52 | 9.24 |
+| fast | vos_high_mv | 3.11 | -12.63 | 9.43 |
 
 Every offset sigma meets its row on 300 samples.
