@@ -74,10 +74,7 @@ def build(path):
 
 
 def drawn_rows():
-    for units in floorplan():
-        for unit in units:
-            if isinstance(unit, Mos):
-                yield unit
+    return draw.mos_units(floorplan())
 
 
 def junction_table():

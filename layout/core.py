@@ -205,11 +205,7 @@ def build(path):
 
 
 def drawn_rows():
-    """Every MOS row of the floorplan."""
-    for units in floorplan():
-        for unit in units:
-            if isinstance(unit, Mos):
-                yield unit
+    return draw.mos_units(floorplan())
 
 
 def junction_table():

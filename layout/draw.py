@@ -435,6 +435,14 @@ def gate_widths(mos):
     return result
 
 
+def mos_units(rows):
+    """Every MOS of a floorplan's rows, skipping resistors."""
+    for units in rows:
+        for unit in units:
+            if isinstance(unit, Mos):
+                yield unit
+
+
 def junction_table(units):
     """Drain and source junctions of every drawn instance, summed over the rows given."""
     total = {}
