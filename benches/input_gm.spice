@@ -28,7 +28,7 @@ vnarrow narrow 0 0
 xrc sp inp inn vdd 0 narrow kowhai_rc
 
 * FOLDING NODES
-* Held at the summing circuit's levels
+* Held at 0.3 V and vdd - 0.3 V, not the summing circuit's own levels
 von1 outn1 0 {vdd-0.3}
 von2 outn2 0 {vdd-0.3}
 vop1 outp1 0 0.3

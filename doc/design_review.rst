@@ -307,5 +307,11 @@ The bias block and the network were then drawn and the channel assembled from th
      - filter_noise splits off only the source's share. The network's and the op-amp's devices are read by name with ``signoff sim --schematic``.
      - filter_noise at every corner in both modes
      - noise 163.5, 147.0 and 192.3 uVrms, noise_narrow 150.0, 132.8 and 181.0 uVrms (stretch rows, missed).
+   * - D6
+     - The documents gave the loop rows for the whole vin range and input_gm's held folding nodes as the summing circuit's levels.
+     - minor
+     - Each run's range and levels stated.
+     - opamp_loop, channel_loop, input_gm
+     - Figures unchanged; the loops fall toward the rails.
 
 The plan's area estimate counted 24 MIM units of 2 pF for the network. The network keeps the one 8 pF unit of its schematic, six units in two columns of three, and is 156.6 by 201.6 um (0.0316 mm2). The channel is 287.6 by 270.3 um (0.0777 mm2) against 0.1 mm2.

@@ -2,7 +2,7 @@
 
 kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of a low-power sub-GHz IoT receiver, on SKY130. It is a unity-gain Sallen-Key low-pass (second-order Butterworth, about 4.75 MHz) around a rail-to-rail op-amp. A static input, narrow, halves the cutoff to about 2.4 MHz by switching a second, equal bank onto each capacitor of the network. The op-amp output drives the 3 pF sampling capacitor of the SAR ADC directly and settles a 1 V step on it to 0.1 % within 50 ns.
 
-The op-amp has complementary lvt input pairs whose total transconductance is held constant by an electronic zener. Two diode-connected replicas of the input devices and a control transistor fix the sum of the NMOS and PMOS gate-source voltages, so the loop gain and the compensation hold across the input range. A folded-cascode summing circuit with a floating current source drives a class-AB common-source output with cascoded Miller compensation. The class-AB diode stacks take their current from the bias block's vbp line, so the output quiescent current follows the 10 uA bias current through the translinear loops.
+The op-amp has complementary lvt input pairs whose total transconductance is held constant by an electronic zener. Two diode-connected replicas of the input devices and a control transistor fix the sum of the NMOS and PMOS gate-source voltages, so the loop gain and the compensation hold across most of the input range. A folded-cascode summing circuit with a floating current source drives a class-AB common-source output with cascoded Miller compensation. The class-AB diode stacks take their current from the bias block's vbp line, so the output quiescent current follows the 10 uA bias current through the translinear loops.
 
 The narrow banks are C1n, equal to C1 from mid to the switched node bank1, and C2n, equal to C2 from inp to bank2, all four built of one 8 pF cap_mim_m3_1 unit, so that C1/C2 is 2 and Q stays 0.707 in both modes. With narrow high, S1 (an lvt transmission gate) ties bank1 to out and S2 (an nfet_01v8) ties bank2 to vss. With narrow low, T1 and T2 (least-size lvt gates) tie each bank's lower plate to its upper plate's node, so the idle banks carry no charge and no node floats. Two inverters inside kowhai_rc drive the switch gates.
 
@@ -185,7 +185,7 @@ The odd harmonics of the transistors come from the op-amp's input pairs. Block r
 
 ## Crossings and mismatch
 
-`make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. Both were last run on this revision, with every leaf extracted, in both modes. Every binding row holds at the five crossings of the ranges except f3db and f3db_narrow where a passive corner meets the other end of the temperature range (3.61 to 6.32 MHz and 1.84 to 3.23 MHz; fast_cold now holds the normal mode at 6.235 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, channel_ugf with hot transistors and high passives (46.7 MHz at slow_hot and 47.7 MHz at fast_rchigh, and channel_ugf_narrow 49.3 MHz at slow_hot), and switch_s2 hot at 1.7 V (134.3 ohm at slow_hot and 121.3 ohm at fast_low). On 30 mismatch samples at slow every row held except THD, which missed -55 dBc on 7 samples (worst -53.1 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.11 mV at any corner. All of these misses are open items.
+`make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. Both were last run on this revision, with every leaf extracted, in both modes. Every binding row holds at the five crossings of the ranges except f3db and f3db_narrow where a passive corner meets the other end of the temperature range (3.61 to 6.32 MHz and 1.84 to 3.23 MHz; fast_cold now holds the normal mode at 6.235 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, channel_ugf with hot transistors and high passives (46.7 MHz at slow_hot and 47.7 MHz at fast_rchigh, and channel_ugf_narrow 49.3 MHz at slow_hot), and switch_s2 hot at 1.7 V (134.3 ohm at slow_hot and 121.3 ohm at fast_low). The loop rows are the worst over the input from 0.35 V to vdd - 0.35 V; toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, as the datasheet gives below its first table. On 30 mismatch samples at slow every row held except THD, which missed -55 dBc on 7 samples (worst -53.1 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.11 mV at any corner. All of these misses are open items.
 
 ## Layout
 
@@ -293,7 +293,7 @@ Each bench is a plain ngspice deck under benches/ and prints its figures as `nam
 | opamp_step | follower step 0.35 V to 1.35 V and back into 3 pF; last exit from a 1 mV band, worse edge; Miller node excursions | settle_ns |
 | core_loop | kowhai_core alone as a follower into 3 pF at mid-supply, bias block from its own file, for signoff/core.toml | pm_deg |
 | opamp_bias | op-amp wired from the bias block and the three core blocks' own files, as a follower into 3 pF; operating point at vdd/2, then the step of opamp_step | iq_out_ua, stack_source_margin_v, stack_sink_margin_v, branch_min_ua |
-| input_gm | bias and input stage with its extracted wiring, kowhai_rc attached in the normal mode with out on inn, folding nodes held; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
+| input_gm | bias and input stage with its extracted wiring, kowhai_rc attached in the normal mode with out on inn, folding nodes held at 0.3 V and vdd - 0.3 V; gm against Vcm from 0.2 V to vdd - 0.2 V in 25 mV steps, tail margins and pair currents at vdd/2, inp capacitance over the range | gm_dev_pct |
 | zener_loop | bias and input stage with its extracted wiring, zener loop opened between zd and zg by voltage and current injection; vdd/2 and both edges of the zener's range | pm_deg |
 | offset | follower at Vcm 0.2 V, vdd/2 and vdd - 0.2 V, one mismatch sample a run | vos_low_mv, vos_mid_mv, vos_high_mv |
 | power | channel idle at vdd/2, supply current averaged over 1 us | power_mw |

@@ -61,6 +61,8 @@ Figures marked "missed" fail their row. Every other figure meets it. function_pa
 | noise_narrow (stretch) | at most 120 | 160.8 missed | 149.5 missed | 183.8 missed | 151.0 missed | 158.0 missed | uVrms |
 | gm_flatness_stretch (stretch) | at most 10 | 12.0 missed | 9.3 | 6.5 | 10.7 missed | 7.6 | % |
 
+The loop rows (ugf, phase_margin, channel_ugf, channel_pm, channel_ugf_narrow and channel_pm_narrow) are the worst over the input from 0.35 V to vdd - 0.35 V, which opamp_loop and channel_loop sweep. Toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, as the datasheet gives below its first table.
+
 The misses:
 
 - f3db and f3db_narrow miss at the four crossings that pair a passive corner with the other end of the temperature range. With passives high at 85 C the normal mode reads 3.66 and 3.61 MHz and the narrow mode 1.87 and 1.84 MHz. With passives low at 0 C the normal mode reads 6.24 (met) and 6.32 MHz and the narrow mode 3.20 and 3.23 MHz. The normal mode spans a ratio of 1.75 over those four points and the narrow mode 1.76, against the windows' 1.67. Most of it is the R C of the untrimmed res_high_po and cap_mim_m3_1 over temperature, so no centring fits them all. Both modes share R1 and R2 and are centred together, 1.98 and 1.96 % inside their windows at the locked corners that bind them (the normal mode at slow, the narrow mode at fast), and at these crossings the narrow mode misses by 0.5 to 3.5 % and the normal mode by 1.2 to 3.8 %.

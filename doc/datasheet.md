@@ -1,6 +1,6 @@
 # kowhai-drive datasheet
 
-kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of a low-power sub-GHz IoT receiver, on SKY130. A unity-gain Sallen-Key low-pass (second-order Butterworth, 4.75 MHz at the typical corner, or 2.42 MHz with narrow high) is built around a rail-to-rail op-amp whose output drives the 3 pF sampling capacitor of the SAR ADC directly. The op-amp's complementary lvt input pairs keep a constant transconductance through an electronic zener, so the loop gain and the compensation hold across the input range, and the output settles a 1 V step on the 3 pF load to 0.1 % in 11 to 20 ns. The static input narrow halves the cutoff by switching a second, equal bank onto each capacitor of the network, so that Q stays 0.707. The channel has no enable.
+kowhai-drive is the anti-alias filter and SAR driver of one baseband channel of a low-power sub-GHz IoT receiver, on SKY130. A unity-gain Sallen-Key low-pass (second-order Butterworth, 4.75 MHz at the typical corner, or 2.42 MHz with narrow high) is built around a rail-to-rail op-amp whose output drives the 3 pF sampling capacitor of the SAR ADC directly. The op-amp's complementary lvt input pairs keep a constant transconductance through an electronic zener, so the loop gain and the compensation hold across most of the input range, and the output settles a 1 V step on the 3 pF load to 0.1 % in 11 to 20 ns. The static input narrow halves the cutoff by switching a second, equal bank onto each capacitor of the network, so that Q stays 0.707. The channel has no enable.
 
 ```
                           +------------------- C1 --------------------+
@@ -68,10 +68,10 @@ Min and max are taken over tt, slow and fast. Typ is tt. The last two columns gi
 | Rejection of 20 MHz | against 1 MHz, same transient | 22.1 | 25.8 | 29.3 | 20.8 | 30.4 | at least 15 | dB | extracted leaves |
 | THD | 1 MHz, 1.2 Vpp at vdd/2, vdd 1.7 V | -62.9 | -60.2 | -59.2 | -62.9 | -56.6 | at most -55 | dBc | extracted leaves |
 | Output noise * | 10 kHz to 10 MHz, .noise | 147.0 | 163.5 | 192.2 | 157.0 | 195.3 | at most 120 (stretch) | uVrms | extracted leaves |
-| Op-amp unity-gain frequency | follower into 3 pF, worst Vcm | 67.5 | 72.1 | 72.2 | 55.9 | 87.1 | at least 50 | MHz | extracted leaves |
-| Op-amp phase margin | follower into 3 pF, worst Vcm | 65.2 | 66.3 | 66.3 | 60.3 | 67.7 | at least 55 | deg | extracted leaves |
-| Loop unity-gain frequency in the channel * | network in place, worst Vcm | 56.4 | 60.1 | 60.1 | 46.7 | 71.1 | at least 50 (project row) | MHz | extracted leaves |
-| Loop phase margin in the channel | network in place, worst Vcm | 68.1 | 69.2 | 69.2 | 65.2 | 70.6 | at least 55 (project row) | deg | extracted leaves |
+| Op-amp unity-gain frequency | follower into 3 pF, worst Vcm from 0.35 V to vdd - 0.35 V | 67.5 | 72.1 | 72.2 | 55.9 | 87.1 | at least 50 | MHz | extracted leaves |
+| Op-amp phase margin | follower into 3 pF, worst Vcm from 0.35 V to vdd - 0.35 V | 65.2 | 66.3 | 66.3 | 60.3 | 67.7 | at least 55 | deg | extracted leaves |
+| Loop unity-gain frequency in the channel * | network in place, worst Vcm from 0.35 V to vdd - 0.35 V | 56.4 | 60.1 | 60.1 | 46.7 | 71.1 | at least 50 (project row) | MHz | extracted leaves |
+| Loop phase margin in the channel | network in place, worst Vcm from 0.35 V to vdd - 0.35 V | 68.1 | 69.2 | 69.2 | 65.2 | 70.6 | at least 55 (project row) | deg | extracted leaves |
 | Settling to 0.1 % | follower step 0.35 to 1.35 V and back, 3 pF | 10.8 | 16.7 | 19.9 | 9.3 | 21.2 | at most 50 | ns | extracted leaves |
 | Settling after the SAR samples | 3 pF precharged 1 V below vout, to 1 mV | 10.6 | 10.6 | 19.3 | 9.0 | 23.5 | at most 50 (project row) | ns | extracted leaves |
 | Slew rate, rising | follower step, steepest slope over 1 ns | 247 | 274 | 274 |  |  |  | V/us | extracted leaves (model_check) |
@@ -81,11 +81,15 @@ Min and max are taken over tt, slow and fast. Typ is tt. The last two columns gi
 | Input offset, sigma | Vcm 0.2 V, 30 samples |  | 2.81 |  | 2.80 | 3.28 | at most 4 | mV | extracted leaves |
 | Input offset, sigma | Vcm vdd/2, 30 samples |  | 2.51 |  | 2.52 | 2.78 | at most 4 | mV | extracted leaves |
 | Input offset, sigma | Vcm vdd - 0.2 V, 30 samples |  | 3.03 |  | 2.99 | 3.13 | at most 4 | mV | extracted leaves |
-| Input gm deviation * | Vcm 0.2 V to vdd - 0.2 V, from mid-range | 7.6 | 8.2 | 10.7 | 6.5 | 12.0 | at most 20 (10 stretch) | % | schematic input stage, extracted wiring and bias |
+| Input gm deviation * | Vcm 0.2 V to vdd - 0.2 V, from mid-range, folding nodes held at 0.3 V and vdd - 0.3 V | 7.6 | 8.2 | 10.7 | 6.5 | 12.0 | at most 20 (10 stretch) | % | schematic input stage, extracted wiring and bias |
 | Zener loop phase margin | vdd/2 and both edges of its range | 89.6 | 89.8 | 90.0 | 89.4 | 90.2 | at least 45 | deg | schematic input stage, extracted wiring and bias |
 | Supply power | idle, input at vdd/2 |  | 3.04 |  | 2.56 | 3.69 | at most 3.6 at tt | mW | extracted leaves |
 | Start-up | supply ramp over 1 us, to 10 mV of the input | 0.14 | 0.24 | 0.33 | 0.16 | 0.28 | at most 5 | us | extracted leaves |
 | Start-up, bias 2 us after the supply | from the bias at 90 % | 0.35 | 0.43 | 0.68 | 0.33 | 0.55 | at most 5 (project row) | us | extracted leaves |
+
+The loop rows cover the input from 0.35 V to vdd - 0.35 V. Toward the ends of the vin range the output nears a rail and the loop's unity-gain frequency falls. The op-amp's falls below 50 MHz at fast_rchigh, and the channel loop's below 50 MHz at fast, fast_low, slow_hot and fast_rchigh in both modes. The phase margin rises there.
+
+At the op-amp's own folding levels the input gm deviation at slow is larger than given.
 
 Narrow mode, narrow high (project rows, except the switch rows, which hold kowhai_rc alone):
 
@@ -94,8 +98,8 @@ Narrow mode, narrow high (project rows, except the switch rows, which hold kowha
 | -3 dB frequency * |  | 1.947 | 2.426 | 3.064 | 1.842 | 3.234 | 1.875 to 3.125 | MHz | extracted leaves |
 | THD | 0.5 MHz, 1.2 Vpp at vdd/2, vdd 1.7 V | -69.6 | -66.6 | -65.6 | -69.6 | -60.7 | at most -55 | dBc | extracted leaves |
 | Output noise * | 10 kHz to 10 MHz, .noise | 132.8 | 150.0 | 181.0 | 149.5 | 183.8 | at most 120 (stretch) | uVrms | extracted leaves |
-| Loop unity-gain frequency in the channel * | network in place, worst Vcm | 60.6 | 63.5 | 63.5 | 49.3 | 75.6 | at least 50 | MHz | extracted leaves |
-| Loop phase margin in the channel | network in place, worst Vcm | 65.8 | 66.9 | 66.9 | 62.2 | 68.6 | at least 55 | deg | extracted leaves |
+| Loop unity-gain frequency in the channel * | network in place, worst Vcm from 0.35 V to vdd - 0.35 V | 60.6 | 63.5 | 63.5 | 49.3 | 75.6 | at least 50 | MHz | extracted leaves |
+| Loop phase margin in the channel | network in place, worst Vcm from 0.35 V to vdd - 0.35 V | 65.8 | 66.9 | 66.9 | 62.2 | 68.6 | at least 55 | deg | extracted leaves |
 | Mode change | input at vdd/2, 5 ns edge of narrow, to 1 mV of the final level, worse edge | 492 | 492 | 610 | 370 | 803 | at most 2000 | ns | extracted leaves |
 | Start-up | supply ramp over 1 us with narrow ramping alongside, to 10 mV of the input | 0.20 | 0.23 | 0.47 | 0.23 | 0.38 | at most 5 | us | extracted leaves |
 | S1 resistance | bank1 to out, out 0.25 to 1.45 V, largest | 41.2 | 52.8 | 88.0 | 37.8 | 88.0 | at most 100 | ohm | extracted network |
