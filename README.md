@@ -185,7 +185,7 @@ The odd harmonics of the transistors come from the op-amp's input pairs. Block r
 
 ## Crossings and mismatch
 
-`make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. Both were last run on this revision, with every leaf extracted, in both modes. Every binding row holds at the five crossings of the ranges except f3db and f3db_narrow where a passive corner meets the other end of the temperature range (3.61 to 6.32 MHz and 1.84 to 3.23 MHz; fast_cold now holds the normal mode at 6.235 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, channel_ugf with hot transistors and high passives (46.7 MHz at slow_hot and 47.7 MHz at fast_rchigh, and channel_ugf_narrow 49.3 MHz at slow_hot), and switch_s2 hot at 1.7 V (134.3 ohm at slow_hot and 121.3 ohm at fast_low). The loop rows are the worst over the input from 0.35 V to vdd - 0.35 V; toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, as the datasheet gives below its first table. On 30 mismatch samples at slow every row held except THD, which missed -55 dBc on 7 samples (worst -53.1 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.11 mV at any corner. All of these misses are open items.
+`make crossings` and `make mismatch` run outside CI, and their results are recorded with every miss in doc/crossings.md. Both were last run on this revision, with every leaf extracted, in both modes. Every binding row holds at the five crossings of the ranges except f3db and f3db_narrow where a passive corner meets the other end of the temperature range (3.61 to 6.32 MHz and 1.84 to 3.23 MHz; fast_cold now holds the normal mode at 6.235 MHz), which the untrimmed res_high_po and cap_mim_m3_1 set, channel_ugf with hot transistors and high passives (46.7 MHz at slow_hot and 47.7 MHz at fast_rchigh, and channel_ugf_narrow 49.3 MHz at slow_hot), and switch_s2 hot at 1.7 V (134.3 ohm at slow_hot and 121.3 ohm at fast_low). The loop rows are the worst over the input from 0.35 V to vdd - 0.35 V; toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, and ugf misses at fast_rchigh, as the datasheet gives below its first table. On 30 mismatch samples at slow every row held except THD, which missed -55 dBc on 7 samples (worst -53.1 dBc), because the untrimmed input offset moves between the two pairs' across the zener edges. The offset sigma on 300 samples is at most 3.11 mV at any corner. All of these misses are open items.
 
 ## Layout
 

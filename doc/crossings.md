@@ -61,7 +61,7 @@ Figures marked "missed" fail their row. Every other figure meets it. function_pa
 | noise_narrow (stretch) | at most 120 | 160.8 missed | 149.5 missed | 183.8 missed | 151.0 missed | 158.0 missed | uVrms |
 | gm_flatness_stretch (stretch) | at most 10 | 12.0 missed | 9.3 | 6.5 | 10.7 missed | 7.6 | % |
 
-The loop rows (ugf, phase_margin, channel_ugf, channel_pm, channel_ugf_narrow and channel_pm_narrow) are the worst over the input from 0.35 V to vdd - 0.35 V, which opamp_loop and channel_loop sweep. Toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, as the datasheet gives below its first table.
+The loop rows (ugf, phase_margin, channel_ugf, channel_pm, channel_ugf_narrow and channel_pm_narrow) are the worst over the input from 0.35 V to vdd - 0.35 V, which opamp_loop and channel_loop sweep. Toward 0.2 V and vdd - 0.2 V the unity-gain frequencies fall, and ugf misses at fast_rchigh, as the datasheet gives below its first table.
 
 The misses:
 

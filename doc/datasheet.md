@@ -87,7 +87,7 @@ Min and max are taken over tt, slow and fast. Typ is tt. The last two columns gi
 | Start-up | supply ramp over 1 us, to 10 mV of the input | 0.14 | 0.24 | 0.33 | 0.16 | 0.28 | at most 5 | us | extracted leaves |
 | Start-up, bias 2 us after the supply | from the bias at 90 % | 0.35 | 0.43 | 0.68 | 0.33 | 0.55 | at most 5 (project row) | us | extracted leaves |
 
-The loop rows cover the input from 0.35 V to vdd - 0.35 V. Toward the ends of the vin range the output nears a rail and the loop's unity-gain frequency falls. The op-amp's falls below 50 MHz at fast_rchigh, and the channel loop's below 50 MHz at fast, fast_low, slow_hot and fast_rchigh in both modes. The phase margin rises there.
+The loop rows cover the input from 0.35 V to vdd - 0.35 V. Toward the ends of the vin range the output nears a rail and the loop's unity-gain frequency falls. The op-amp's falls below 50 MHz at fast_rchigh (42.3 MHz), and the channel loop's below 50 MHz at fast, fast_low, slow_hot and fast_rchigh in both modes (34.0 to 48.2 MHz). The worst phase margin over the whole range stays within 0.8 degree of the rows' (least 59.7 degrees, op-amp at slow_rclow). These figures are from copies of opamp_loop and channel_loop swept from 0.2 V to vdd - 0.2 V on the extracted leaves, run with `signoff sim` outside CI at tt, slow, fast and the five crossings.
 
 At the op-amp's own folding levels the input gm deviation at slow is larger than given.
 
